@@ -1,0 +1,67 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+CONFIG := signoff/liarra.toml
+SIM := signoff sim $(CONFIG)
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+LEAVES := liarra_divider liarra_sensor liarra_ladder liarra_cco
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+CORNER ?= tt
+
+.PHONY: all build netlists typ rate arrhenius mc test unit review signoff check core dose logic
+
+all: build
+
+build: netlists logic-cosim logic-cells
+
+netlists: $(NETLISTS)
+
+# one xschem at a time: parallel starts without a private undo store lose netlists
+.NOTPARALLEL: $(NETLISTS)
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlist
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch >/dev/null
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+include logic/logic.mk
+
+# commands of the datasheet
+typ: build
+	$(SIM) whole --corner tt | tee build/typ.txt | grep -E '^whole|freq_khz|acc_word'
+
+rate: netlists
+	@tclsh tcl/arguments.tcl CORNER=$(CORNER) $(if $(CODE),CODE=$(CODE)) $(if $(VDD),VDD=$(VDD)) $(if $(TEMP),TEMP=$(TEMP))
+	$(SIM) rate --corner $(CORNER) $(if $(CODE),--at code=$(CODE)) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+arrhenius: netlists
+	@tclsh tcl/arguments.tcl CORNER=$(CORNER) $(if $(CODE),CODE=$(CODE))
+	$(SIM) arrhenius --corner $(CORNER) $(if $(CODE),--at code=$(CODE))
+
+mc: netlists
+	@tclsh tcl/arguments.tcl CORNER=$(CORNER) $(if $(VDD),VDD=$(VDD))
+	$(SIM) rate --corner $(CORNER) --at temp=27 $(if $(VDD),--at vdd=$(VDD)) --samples 30
+
+core dose:
+	@echo "make $@: not built yet; the drawn core and the model are listed in signoff/pending" >&2; exit 1
+
+logic:
+	@echo "make logic: the logic bench and the flow are not built yet; they are listed in signoff/pending" >&2; exit 1
+
+# tests
+test: unit logic-test review
+
+unit:
+	tclsh tests/run.tcl
+
+review: netlists
+	tclsh tests/design_review.tcl
+
+signoff: build
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: build test signoff

@@ -1,0 +1,17 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl liarra.tcl]
+source [file join $root tcl chain.tcl]
+
+set coarse 3
+set code [dict get [::liarra::chain::trim $coarse] code]
+puts "fine code from the trim: $code"
+
+set count_errors {}
+set word_errors {}
+foreach interval [::liarra::chain::intervals modes $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD) $code $coarse {1 2 4}] {
+    puts "interval: $interval"
+    lappend count_errors [dict get $interval count_error]
+    lappend word_errors [dict get $interval word_error]
+}
+puts "count_error = [::liarra::worst_max $count_errors]"
+puts "word_error = [::liarra::worst_max $word_errors]"

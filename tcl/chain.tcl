@@ -1,0 +1,307 @@
+namespace eval ::liarra::chain {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable temps {-40 0 27 85}
+    variable frequencies [dict create]
+}
+
+# the signoff header with this run's temperature and supply
+proc ::liarra::chain::header {temp vdd} {
+    set channel [open $::env(SIGNOFF_HEADER) r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set out {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.temp\s} $line]} {
+            set line ".temp $temp"
+        } elseif {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            set line ".param vdd=$vdd"
+        }
+        lappend out $line
+    }
+    join $out "\n"
+}
+
+# run one deck in the signoff folder; fails on any ngspice error
+proc ::liarra::chain::run {name text} {
+    set folder $::env(SIGNOFF_DIR)
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec ngspice -b $deck -o $log 2>@1} problem]} {
+        error "ngspice $name failed: $problem"
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    foreach pattern {{[Ee]rror} {[Ff]atal} {aborted} {[Tt]imestep too small} {no such vector}} {
+        if {[regexp -line "^.*$pattern.*$" $output line]} {
+            error "ngspice $name: $line"
+        }
+    }
+    return $output
+}
+
+# analog chain with its drive, started by EN at 1 us
+proc ::liarra::chain::deck {title temp vdd code coarse body} {
+    variable root
+    string map [list @title $title @header [header $temp $vdd] @netlist $::env(SIGNOFF_NETLIST) \
+        @root $root @code $code @coarse $coarse @body $body] {* @title
+@header
+.include @netlist
+.include @root/spice/liarra_analog.spice
+.include @root/benches/drive.spice
+
+vsupply vdd 0 {vdd}
+xdrive iref coarse1 coarse0 fine3 fine2 fine1 fine0 vdd 0 liarra_drive coarse=@coarse fine=@code
+ven en_source 0 pwl(0 0 1u 0 1.01u {vdd})
+ren en_source en 10k
+xanalog iref coarse1 coarse0 fine3 fine2 fine1 fine0 en clkout vdd 0 liarra_analog
+@body
+.end
+}
+}
+
+# expected rate near the design's energy, for sizing the run
+proc ::liarra::chain::expected_hz {temp} {
+    expr {30e3 * exp(-0.175 / 8.617333262e-5 * (1.0 / ($temp + 273.15) - 1.0 / 300.15))}
+}
+
+# CCO frequency of the chain; runs longer while too few edges are seen
+proc ::liarra::chain::frequency {temp vdd code {coarse 3}} {
+    variable frequencies
+    set key [list $temp $vdd $code $coarse]
+    if {[dict exists $frequencies $key]} {
+        return [dict get $frequencies $key]
+    }
+    set periods 10
+    for {set attempt 1} {$attempt <= 3} {incr attempt} {
+        set stop [expr {1e-6 + ($periods + 3) / [expected_hz $temp]}]
+        set step [expr {0.01 / [expected_hz $temp] / 4}]
+        set name [format "rate_t%g_v%g_c%d_k%d" $temp $vdd $code $coarse]
+        set body [string map [list @stop $stop @step $step @name $name] {
+.control
+set num_threads=1
+save v(clkout)
+tran @step @stop 0 @step
+set wr_singlescale
+set wr_vecnames
+wrdata @name.txt v(clkout)
+.endc}]
+        run $name [deck "chain rate" $temp $vdd $code $coarse $body]
+        set wave [::liarra::read_wrdata [file join $::env(SIGNOFF_DIR) $name.txt] $stop]
+        set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] \
+            [expr {0.3 * $vdd}] [expr {0.7 * $vdd}]]
+        if {[llength $edges] >= 6} {
+            set frequency [::liarra::edge_frequency $edges 2]
+            dict set frequencies $key $frequency
+            return $frequency
+        }
+        set periods [expr {$periods * 4}]
+    }
+    error "chain at $temp C, $vdd V, code $code: [llength $edges] edges in $stop s"
+}
+
+proc ::liarra::chain::energy {vdd code {coarse 3}} {
+    variable temps
+    set rates {}
+    foreach temp $temps {
+        lappend rates [frequency $temp $vdd $code $coarse]
+    }
+    ::liarra::arrhenius_fit $temps $rates
+}
+
+# the one trim: fine code at 1.2 V whose fitted energy is nearest 0.175 eV
+proc ::liarra::chain::trim {{coarse 3}} {
+    ::liarra::trim_search [list apply {{coarse code} {
+        dict get [::liarra::chain::energy 1.2 $code $coarse] ea_ev
+    }} $coarse] 0.175
+}
+
+# whole circuit: the analog chain, its first logic gate and the logic in
+# d_cosim, over one interval for each power in the list
+namespace eval ::liarra::chain {
+    variable sys_period [expr {1.0 / 32768}]
+    variable interval_cycles 1311
+}
+
+proc ::liarra::chain::pwl {points} {
+    set text "pwl("
+    foreach {time value} $points {
+        append text [format " %.9g %.6g" $time $value]
+    }
+    append text " )"
+}
+
+proc ::liarra::chain::intervals {name temp vdd code coarse powers} {
+    variable root
+    variable sys_period
+    variable interval_cycles
+    set edge 20e-9
+
+    # ticks in the low half of clk_sys, an interval of whole cycles apart
+    set release [expr {2.25 * $sys_period}]
+    set ticks {}
+    for {set index 0} {$index <= [llength $powers]} {incr index} {
+        lappend ticks [expr {(40.75 + $index * $interval_cycles) * $sys_period}]
+    }
+    set stop [expr {[lindex $ticks end] + 72 * $sys_period}]
+
+    set reset [pwl [list 0 0 $release 0 [expr {$release + $edge}] $vdd]]
+    set tick_points {0 0}
+    foreach tick $ticks {
+        lappend tick_points $tick 0 [expr {$tick + $edge}] $vdd \
+            [expr {$tick + 4 * $sys_period}] $vdd [expr {$tick + 4 * $sys_period + $edge}] 0
+    }
+
+    # nsel holds from just after one tick to just after the next
+    set nsel_points {}
+    foreach bit {0 1} {
+        set points [list 0 0]
+        foreach power $powers tick [lrange $ticks 0 end-1] {
+            set level [expr {(([dict get {1 1 2 2 4 3} $power] >> $bit) & 1) * $vdd}]
+            set change [expr {$tick + 10 * $sys_period}]
+            lappend points $change [lindex $points end] [expr {$change + $edge}] $level
+        }
+        lappend nsel_points [pwl $points]
+    }
+
+    set coarse1 [expr {(($coarse >> 1) & 1) * $vdd}]
+    set coarse0 [expr {($coarse & 1) * $vdd}]
+    set low [expr {0.3 * $vdd}]
+    set high [expr {0.7 * $vdd}]
+    set outputs {}
+    for {set bit 0} {$bit < 72} {incr bit} { lappend outputs acc$bit }
+    for {set bit 0} {$bit < 16} {incr bit} { lappend outputs count$bit }
+    lappend outputs saturated overrun
+
+    set body [string map [list @root $root @stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+        @period $sys_period @vdd $vdd @edge $edge @reset $reset @tick [pwl $tick_points] \
+        @nsel0 [lindex $nsel_points 0] @nsel1 [lindex $nsel_points 1] @coarse1 $coarse1 @coarse0 $coarse0 \
+        @low $low @high $high @outputs [join $outputs] @stop $stop @name $name] {
+.include @stdcells
+.model liarra_logic_model d_cosim simulation="@root/build/logic/liarra_logic_cosim.so"
+.model bench_adc adc_bridge in_low=@low in_high=@high
+
+* the logic's first gate loads CLKOUT
+xclock_gate clk_cco clkout vdd 0 sg13g2_buf_1
+
+* bench clocks and pins through a source resistance
+vclk_sys clk_sys_source 0 pulse(0 @vdd 0 @edge @edge {@period / 2 - @edge} @period)
+rclk_sys clk_sys_source clk_sys 1k
+vreset reset_source 0 @reset
+rreset reset_source rst_n 10k
+vtick tick_source 0 @tick
+rtick tick_source tick 10k
+vnsel0 nsel0_source 0 @nsel0
+rnsel0 nsel0_source nsel0 10k
+vnsel1 nsel1_source 0 @nsel1
+rnsel1 nsel1_source nsel1 10k
+vcoarse1_logic coarse1_logic_source 0 @coarse1
+rcoarse1_logic coarse1_logic_source coarse1_logic 10k
+vcoarse0_logic coarse0_logic_source 0 @coarse0
+rcoarse0_logic coarse0_logic_source coarse0_logic 10k
+
+abridge [clk_cco clk_sys tick rst_n nsel0 nsel1 coarse0_logic coarse1_logic]
++ [d_clk_cco d_clk_sys d_tick d_rst_n d_nsel0 d_nsel1 d_coarse0 d_coarse1] bench_adc
+alogic [d_clk_cco d_clk_sys d_tick d_rst_n d_nsel0 d_nsel1 d_coarse0 d_coarse1] [@outputs] liarra_logic_model
+
+.control
+set num_threads=1
+save v(clkout)
+tran 1u @stop 0 1u
+set wr_singlescale
+set wr_vecnames
+wrdata @name.txt v(clkout)
+eprvcd d_clk_sys d_tick @outputs > @name.vcd
+.endc}]
+
+    run $name [deck "whole circuit" $temp $vdd $code $coarse $body]
+    set folder $::env(SIGNOFF_DIR)
+    set wave [::liarra::read_wrdata [file join $folder $name.txt] $stop]
+    set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] $low $high]
+    set changes [::liarra::read_vcd [file join $folder $name.vcd]]
+    analyse $changes $edges $ticks $powers $coarse
+}
+
+# value of a bus of one-bit signals NAME0, NAME1, ... at a time
+proc ::liarra::chain::bus_value {changes name width time} {
+    set value 0
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        set level [::liarra::vcd_value_at $changes $name$bit $time]
+        if {$level eq "x"} {
+            error "$name$bit is unknown at $time s"
+        }
+        set value [expr {($value << 1) | $level}]
+    }
+    return $value
+}
+
+proc ::liarra::chain::rising_times {changes name} {
+    set times {}
+    set previous {}
+    foreach {time level} [dict get $changes $name] {
+        if {$previous eq "0" && $level eq "1"} {
+            lappend times $time
+        }
+        set previous $level
+    }
+    return $times
+}
+
+# each interval's count, the deck's CCO edges in the same window, and the step
+proc ::liarra::chain::analyse {changes edges ticks powers coarse} {
+    variable interval_cycles
+    set sys_edges [rising_times $changes d_clk_sys]
+
+    # the first count update fixes the logic's latency after its tick
+    set first_change {}
+    for {set bit 0} {$bit < 16} {incr bit} {
+        foreach {time level} [dict get $changes count$bit] {
+            if {$time > [lindex $ticks 1] && ($first_change eq "" || $time < $first_change)} {
+                set first_change $time
+            }
+        }
+    }
+    if {$first_change eq ""} {
+        error "the logic's count never changed after the interval closed"
+    }
+    set update_index -1
+    foreach time $sys_edges {
+        if {$time > $first_change} {
+            break
+        }
+        incr update_index
+    }
+
+    set results {}
+    foreach power $powers index [::liarra::chain::range [llength $powers]] {
+        set update [expr {$update_index + $index * $interval_cycles}]
+        set window_end [expr {$update - 2}]
+        set window_start [expr {$window_end - $interval_cycles}]
+        if {$window_start < 0 || $update + 66 >= [llength $sys_edges]} {
+            error "interval [expr {$index + 1}] runs outside the simulated clk_sys edges"
+        }
+        set update_time [lindex $sys_edges $update]
+        set count [bus_value $changes count 16 [expr {$update_time + 0.5 * $::liarra::chain::sys_period}]]
+        set deck_edges [::liarra::edges_between $edges [lindex $sys_edges $window_start] [lindex $sys_edges $window_end]]
+        set acc_before [bus_value $changes acc 72 [lindex $sys_edges [expr {$update - 1}]]]
+        set acc_after [bus_value $changes acc 72 [lindex $sys_edges [expr {$update + 66}]]]
+        set window [expr {[lindex $sys_edges $window_end] - [lindex $sys_edges $window_start]}]
+        lappend results [dict create power $power count $count edges $deck_edges \
+            acc_before $acc_before acc_after $acc_after \
+            count_error [::liarra::count_error $count $deck_edges] \
+            word_error [::liarra::word_error $acc_before $acc_after $count $coarse $power] \
+            freq_khz [expr {$deck_edges / $window / 1e3}]]
+    }
+    return $results
+}
+
+proc ::liarra::chain::range {count} {
+    set numbers {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend numbers $index
+    }
+    return $numbers
+}

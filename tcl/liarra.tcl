@@ -1,0 +1,5 @@
+set dir [file dirname [file normalize [info script]]]
+foreach part {worst arrhenius trim waves figures} {
+    source [file join $dir $part.tcl]
+}
+unset dir part

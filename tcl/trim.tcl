@@ -1,0 +1,50 @@
+namespace eval ::liarra {}
+
+# fine code whose fitted energy is nearest the target; measure is a command
+# prefix that takes a code and returns the fitted energy in eV
+proc ::liarra::trim_search {measure target args} {
+    set options [dict merge {-nominal 6 -first 0 -last 15 -step 1.04} $args]
+    set nominal [dict get $options -nominal]
+    set first [dict get $options -first]
+    set last [dict get $options -last]
+    set step [dict get $options -step]
+    set tried [dict create]
+
+    set energy [::liarra::trim_measure $measure $nominal tried]
+    set code [expr {$nominal + round(log($target / $energy) / log($step))}]
+    set code [expr {min(max($code, $first), $last)}]
+
+    # walk toward the target until two neighbouring codes bracket it
+    for {set walks 0} {$walks <= $last - $first} {incr walks} {
+        set energy [::liarra::trim_measure $measure $code tried]
+        set next [expr {$energy < $target ? $code + 1 : $code - 1}]
+        if {$next < $first || $next > $last} {
+            break
+        }
+        set next_energy [::liarra::trim_measure $measure $next tried]
+        if {($energy - $target) * ($next_energy - $target) <= 0} {
+            break
+        }
+        set code $next
+    }
+
+    set best {}
+    dict for {code energy} $tried {
+        if {$best eq "" || abs($energy - $target) < abs([dict get $tried $best] - $target)} {
+            set best $code
+        }
+    }
+    return [dict create code $best ea_ev [dict get $tried $best] tried $tried]
+}
+
+proc ::liarra::trim_measure {measure code tried_name} {
+    upvar 1 $tried_name tried
+    if {![dict exists $tried $code]} {
+        set energy [{*}$measure $code]
+        if {![string is double -strict $energy] || $energy <= 0} {
+            error "trim search: code $code gave no energy ($energy)"
+        }
+        dict set tried $code $energy
+    }
+    dict get $tried $code
+}
