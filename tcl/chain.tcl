@@ -171,18 +171,20 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers} {
     set coarse0 [expr {($coarse & 1) * $vdd}]
     set low [expr {0.3 * $vdd}]
     set high [expr {0.7 * $vdd}]
-    set outputs {}
-    for {set bit 0} {$bit < 72} {incr bit} { lappend outputs acc$bit }
-    for {set bit 0} {$bit < 16} {incr bit} { lappend outputs count$bit }
-    lappend outputs saturated overrun
+    set threshold [expr {0.5 * $vdd}]
+
+    # d_cosim lists a vector from its top bit down
+    set outputs {overrun saturated}
+    for {set bit 15} {$bit >= 0} {incr bit -1} { lappend outputs count$bit }
+    for {set bit 71} {$bit >= 0} {incr bit -1} { lappend outputs acc$bit }
 
     set body [string map [list @root $root @stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
         @period $sys_period @vdd $vdd @edge $edge @reset $reset @tick [pwl $tick_points] \
         @nsel0 [lindex $nsel_points 0] @nsel1 [lindex $nsel_points 1] @coarse1 $coarse1 @coarse0 $coarse0 \
-        @low $low @high $high @outputs [join $outputs] @stop $stop @name $name] {
+        @threshold $threshold @outputs [join $outputs] @stop $stop @name $name] {
 .include @stdcells
 .model liarra_logic_model d_cosim simulation="@root/build/logic/liarra_logic_cosim.so"
-.model bench_adc adc_bridge in_low=@low in_high=@high
+.model bench_adc adc_bridge in_low=@threshold in_high=@threshold
 
 * the logic's first gate loads CLKOUT
 xclock_gate clk_cco clkout vdd 0 sg13g2_buf_1
@@ -203,9 +205,9 @@ rcoarse1_logic coarse1_logic_source coarse1_logic 10k
 vcoarse0_logic coarse0_logic_source 0 @coarse0
 rcoarse0_logic coarse0_logic_source coarse0_logic 10k
 
-abridge [clk_cco clk_sys tick rst_n nsel0 nsel1 coarse0_logic coarse1_logic]
-+ [d_clk_cco d_clk_sys d_tick d_rst_n d_nsel0 d_nsel1 d_coarse0 d_coarse1] bench_adc
-alogic [d_clk_cco d_clk_sys d_tick d_rst_n d_nsel0 d_nsel1 d_coarse0 d_coarse1] [@outputs] liarra_logic_model
+abridge [coarse1_logic coarse0_logic nsel1 nsel0 rst_n tick clk_sys clk_cco]
++ [d_coarse1 d_coarse0 d_nsel1 d_nsel0 d_rst_n d_tick d_clk_sys d_clk_cco] bench_adc
+alogic [d_coarse1 d_coarse0 d_nsel1 d_nsel0 d_rst_n d_tick d_clk_sys d_clk_cco] [@outputs] liarra_logic_model
 
 .control
 set num_threads=1

@@ -135,8 +135,13 @@ proc ::liarra::read_vcd {path} {
             {^#(\d+)$} {
                 set time [expr {[lindex $match 1] * $scale}]
             }
+            {^\$dumpvars$} {
+                # initial values may come before any time stamp
+                if {$time eq ""} {
+                    set time 0.0
+                }
+            }
             {^\$} {
-                # $dumpvars and $end frame the first values
             }
             {^[bB]([01xXzZ]+)$} {
                 set pending [lindex $match 1]

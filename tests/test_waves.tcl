@@ -26,3 +26,8 @@ check "vcd unknown accumulator at the start" {::liarra::vcd_value_at $changes ac
 check "vcd clock falls again" {::liarra::vcd_value_at $changes clk_sys 200e-9} 0
 check_error "vcd cut in a change fails" {::liarra::read_vcd [file join $cases logic_outputs_cut.vcd]} "*no signal at the end*"
 check_error "vcd of a missing signal fails" {::liarra::vcd_value_at $changes overrun 1e-6} "*no signal*"
+
+# ngspice writes the first values before any time stamp
+set changes [::liarra::read_vcd [file join $cases logic_dumpvars_first.vcd]]
+check "vcd first values at time zero" {::liarra::vcd_value_at $changes count0 5e-9} 1
+check "vcd signal named by a digit" {::liarra::vcd_value_at $changes count0 13e-9} 0

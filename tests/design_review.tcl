@@ -1,0 +1,67 @@
+# block testbenches that cover design-review findings O1, O2 and B3
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+# bench, corner, temperatures, figure, comparison, bound
+set checks {
+    divider tt {}  m1_margin_ut   >= 0
+    divider tt {}  m4_margin_ut   >= 0
+    divider tt {}  tail_margin_ut >= 0
+    divider tt {}  vx_margin_ut   >= 0
+    divider ff {}  m1_margin_ut   >= 0
+    divider ff {}  m4_margin_ut   >= 0
+    divider ff {}  tail_margin_ut >= 0
+    divider ff {}  vx_margin_ut   >= 0
+    sensor  tt {}  id2_na         >  0
+    sensor  ss {}  id2_na         >  0
+    sensor  ff {}  id2_na         >  0
+    sensor  tt {}  id1_na         >  0
+    sensor  ss {}  id1_na         >  0
+    sensor  ff {}  id1_na         >  0
+    cco     tt {}  edge_ns        <= 100
+    cco     tt {}  ibuf_na        >  0
+}
+
+set passed 0
+set failed 0
+set runs [dict create]
+foreach {bench corner at figure comparison bound} $checks {
+    set key [list $bench $corner $at]
+    if {![dict exists $runs $key]} {
+        set command [list signoff sim signoff/liarra.toml $bench --corner $corner]
+        foreach setting $at {
+            lappend command --at $setting
+        }
+        set figures [dict create]
+        if {[catch {exec {*}$command 2>@1} output]} {
+            puts "$bench at $corner $at did not run:\n$output"
+        }
+        # the summary line reads "BENCH CORNER...: name=value, name=value"
+        foreach line [split $output "\n"] {
+            if {[regexp "^$bench $corner\[^:\]*: (.*)$" $line -> list]} {
+                foreach pair [split $list ,] {
+                    if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
+                        dict set figures $name $value
+                    }
+                }
+            }
+        }
+        puts "$bench $corner $at: $figures"
+        dict set runs $key $figures
+    }
+    set figures [dict get $runs $key]
+    if {![dict exists $figures $figure]} {
+        incr failed
+        puts "FAIL $bench $corner $at: no figure $figure"
+    } elseif {![string is double -strict [dict get $figures $figure]]} {
+        incr failed
+        puts "FAIL $bench $corner $at: $figure is '[dict get $figures $figure]'"
+    } elseif {[expr [list [dict get $figures $figure] $comparison $bound]]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $bench $corner $at: $figure = [dict get $figures $figure], not $comparison $bound"
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
