@@ -1,0 +1,208 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=ID1}
+N -400 0 -340 0 {lab=ID1}
+C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=ID2}
+N -400 40 -340 40 {lab=ID2}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=ITAIL}
+N -400 80 -340 80 {lab=ITAIL}
+C {devices/opin.sym} -400 120 0 0 {name=p4 lab=IOUT}
+N -400 120 -340 120 {lab=IOUT}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
+N -400 160 -340 160 {lab=VDD}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
+N -400 200 -340 200 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1A w=52u l=1u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X as=10.48p ad=10.48p ps=61.24u pd=61.24u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 20 -30 20 -50 {lab=ID1}
+C {devices/lab_pin.sym} 20 -50 0 0 {name=l1 sig_type=std_logic lab=ID1}
+N -20 0 -40 0 {lab=ID1}
+C {devices/lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=ID1}
+N 20 30 20 50 {lab=m1_1}
+C {devices/lab_pin.sym} 20 50 0 0 {name=l3 sig_type=std_logic lab=m1_1}
+N 20 0 40 0 {lab=VSS}
+C {devices/lab_pin.sym} 40 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
+T {M1: 4 x L=1 stack, S=13. halo threshold keeps V_DS >= 4 U_T hot, IC < 0.07 at 110 nA cold} 90 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=M1B w=52u l=1u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X as=10.48p ad=10.48p ps=61.24u pd=61.24u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 540 -30 540 -50 {lab=m1_1}
+C {devices/lab_pin.sym} 540 -50 0 0 {name=l5 sig_type=std_logic lab=m1_1}
+N 500 0 480 0 {lab=ID1}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=ID1}
+N 540 30 540 50 {lab=m1_2}
+C {devices/lab_pin.sym} 540 50 0 0 {name=l7 sig_type=std_logic lab=m1_2}
+N 540 0 560 0 {lab=VSS}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=M1C w=52u l=1u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X as=10.48p ad=10.48p ps=61.24u pd=61.24u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1060 -30 1060 -50 {lab=m1_2}
+C {devices/lab_pin.sym} 1060 -50 0 0 {name=l9 sig_type=std_logic lab=m1_2}
+N 1020 0 1000 0 {lab=ID1}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l10 sig_type=std_logic lab=ID1}
+N 1060 30 1060 50 {lab=m1_3}
+C {devices/lab_pin.sym} 1060 50 0 0 {name=l11 sig_type=std_logic lab=m1_3}
+N 1060 0 1080 0 {lab=VSS}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=M1D w=52u l=1u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X as=10.48p ad=10.48p ps=61.24u pd=61.24u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1580 -30 1580 -50 {lab=m1_3}
+C {devices/lab_pin.sym} 1580 -50 0 0 {name=l13 sig_type=std_logic lab=m1_3}
+N 1540 0 1520 0 {lab=ID1}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l14 sig_type=std_logic lab=ID1}
+N 1580 30 1580 50 {lab=VSS}
+C {devices/lab_pin.sym} 1580 50 0 0 {name=l15 sig_type=std_logic lab=VSS}
+N 1580 0 1600 0 {lab=VSS}
+C {devices/lab_pin.sym} 1600 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 0 0 0 {name=M4A w=24u l=1u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2100 -30 2100 -50 {lab=ID2}
+C {devices/lab_pin.sym} 2100 -50 0 0 {name=l17 sig_type=std_logic lab=ID2}
+N 2060 0 2040 0 {lab=ID2}
+C {devices/lab_pin.sym} 2040 0 0 0 {name=l18 sig_type=std_logic lab=ID2}
+N 2100 30 2100 50 {lab=m4_1}
+C {devices/lab_pin.sym} 2100 50 0 0 {name=l19 sig_type=std_logic lab=m4_1}
+N 2100 0 2120 0 {lab=VSS}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {M4: same 4 um fingers as M1, S=6. V_DS >= 4 U_T at 85 C ff with I_D2 near 2 nA} 2170 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 0 0 0 {name=M4B w=24u l=1u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2620 -30 2620 -50 {lab=m4_1}
+C {devices/lab_pin.sym} 2620 -50 0 0 {name=l21 sig_type=std_logic lab=m4_1}
+N 2580 0 2560 0 {lab=ID2}
+C {devices/lab_pin.sym} 2560 0 0 0 {name=l22 sig_type=std_logic lab=ID2}
+N 2620 30 2620 50 {lab=m4_2}
+C {devices/lab_pin.sym} 2620 50 0 0 {name=l23 sig_type=std_logic lab=m4_2}
+N 2620 0 2640 0 {lab=VSS}
+C {devices/lab_pin.sym} 2640 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M4C w=24u l=1u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 20 270 20 250 {lab=m4_2}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l25 sig_type=std_logic lab=m4_2}
+N -20 300 -40 300 {lab=ID2}
+C {devices/lab_pin.sym} -40 300 0 0 {name=l26 sig_type=std_logic lab=ID2}
+N 20 330 20 350 {lab=m4_3}
+C {devices/lab_pin.sym} 20 350 0 0 {name=l27 sig_type=std_logic lab=m4_3}
+N 20 300 40 300 {lab=VSS}
+C {devices/lab_pin.sym} 40 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 300 0 0 {name=M4D w=24u l=1u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X as=5.76p ad=4.56p ps=34.88u pd=26.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 540 270 540 250 {lab=m4_3}
+C {devices/lab_pin.sym} 540 250 0 0 {name=l29 sig_type=std_logic lab=m4_3}
+N 500 300 480 300 {lab=ID2}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l30 sig_type=std_logic lab=ID2}
+N 540 330 540 350 {lab=VSS}
+C {devices/lab_pin.sym} 540 350 0 0 {name=l31 sig_type=std_logic lab=VSS}
+N 540 300 560 300 {lab=VSS}
+C {devices/lab_pin.sym} 560 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 300 0 0 {name=M2 w=4000u l=1u ng=400 m=1 model=sg13_hv_nmos spiceprefix=X as=763p ad=760p ps=4173u pd=4152u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1060 270 1060 250 {lab=C}
+C {devices/lab_pin.sym} 1060 250 0 0 {name=l33 sig_type=std_logic lab=C}
+N 1020 300 1000 300 {lab=ID1}
+C {devices/lab_pin.sym} 1000 300 0 0 {name=l34 sig_type=std_logic lab=ID1}
+N 1060 330 1060 350 {lab=X}
+C {devices/lab_pin.sym} 1060 350 0 0 {name=l35 sig_type=std_logic lab=X}
+N 1060 300 1080 300 {lab=VSS}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {M2: S=4000 keeps its density 55x under M1 so V_X >= 4 U_T down to 3 nA of I_D1 (COARSE=0)} 1130 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=M3 w=360u l=1u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X as=71.4p ad=68.4p ps=394.3u pd=373.7u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1580 270 1580 250 {lab=M3D}
+C {devices/lab_pin.sym} 1580 250 0 0 {name=l37 sig_type=std_logic lab=M3D}
+N 1540 300 1520 300 {lab=ID2}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l38 sig_type=std_logic lab=ID2}
+N 1580 330 1580 350 {lab=X}
+C {devices/lab_pin.sym} 1580 350 0 0 {name=l39 sig_type=std_logic lab=X}
+N 1580 300 1600 300 {lab=VSS}
+C {devices/lab_pin.sym} 1600 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {M3: same 10 um fingers as M2, G = S1 S3 / (S2 S4) = 0.195} 1650 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 300 0 0 {name=M3C w=0.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2100 270 2100 250 {lab=OD}
+C {devices/lab_pin.sym} 2100 250 0 0 {name=l41 sig_type=std_logic lab=OD}
+N 2060 300 2040 300 {lab=VDD}
+C {devices/lab_pin.sym} 2040 300 0 0 {name=l42 sig_type=std_logic lab=VDD}
+N 2100 330 2100 350 {lab=M3D}
+C {devices/lab_pin.sym} 2100 350 0 0 {name=l43 sig_type=std_logic lab=M3D}
+N 2100 300 2120 300 {lab=VSS}
+C {devices/lab_pin.sym} 2120 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {M3C: follower holds M3 drain near M2 drain (L=1 DIBL)} 2170 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 300 0 0 {name=M2C w=150u l=4u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X as=30p ad=30p ps=166u pd=166u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2620 270 2620 250 {lab=VDD}
+C {devices/lab_pin.sym} 2620 250 0 0 {name=l45 sig_type=std_logic lab=VDD}
+N 2580 300 2560 300 {lab=VDD}
+C {devices/lab_pin.sym} 2560 300 0 0 {name=l46 sig_type=std_logic lab=VDD}
+N 2620 330 2620 350 {lab=C}
+C {devices/lab_pin.sym} 2620 350 0 0 {name=l47 sig_type=std_logic lab=C}
+N 2620 300 2640 300 {lab=VSS}
+C {devices/lab_pin.sym} 2640 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {M2C: 300x M3C for 300x its current, same V_GS at 27 C} 2690 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MT1 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 20 570 20 550 {lab=ITAIL}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l49 sig_type=std_logic lab=ITAIL}
+N -20 600 -40 600 {lab=ITAIL}
+C {devices/lab_pin.sym} -40 600 0 0 {name=l50 sig_type=std_logic lab=ITAIL}
+N 20 630 20 650 {lab=VSS}
+C {devices/lab_pin.sym} 20 650 0 0 {name=l51 sig_type=std_logic lab=VSS}
+N 20 600 40 600 {lab=VSS}
+C {devices/lab_pin.sym} 40 600 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {MT1, MT2: 1:1 weak-inversion tail mirror, 100 um2 each} 90 560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MT2 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 540 570 540 550 {lab=X}
+C {devices/lab_pin.sym} 540 550 0 0 {name=l53 sig_type=std_logic lab=X}
+N 500 600 480 600 {lab=ITAIL}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l54 sig_type=std_logic lab=ITAIL}
+N 540 630 540 650 {lab=VSS}
+C {devices/lab_pin.sym} 540 650 0 0 {name=l55 sig_type=std_logic lab=VSS}
+N 540 600 560 600 {lab=VSS}
+C {devices/lab_pin.sym} 560 600 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MP1 w=2u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1060 570 1060 550 {lab=VDD}
+C {devices/lab_pin.sym} 1060 550 0 0 {name=l57 sig_type=std_logic lab=VDD}
+N 1020 600 1000 600 {lab=OD}
+C {devices/lab_pin.sym} 1000 600 0 0 {name=l58 sig_type=std_logic lab=OD}
+N 1060 630 1060 650 {lab=OD}
+C {devices/lab_pin.sym} 1060 650 0 0 {name=l59 sig_type=std_logic lab=OD}
+N 1060 600 1080 600 {lab=VDD}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l60 sig_type=std_logic lab=VDD}
+T {MP1: hv pMOS so the diode keeps V_SD >= 4 U_T at 85 C ff (100 pA)} 1130 560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 600 0 0 {name=MP2 w=74u l=10u ng=37 m=1 model=sg13_hv_pmos spiceprefix=X as=14.36p ad=14.36p ps=90.36u pd=90.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1580 570 1580 550 {lab=VDD}
+C {devices/lab_pin.sym} 1580 550 0 0 {name=l61 sig_type=std_logic lab=VDD}
+N 1540 600 1520 600 {lab=OD}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l62 sig_type=std_logic lab=OD}
+N 1580 630 1580 650 {lab=IOUT}
+C {devices/lab_pin.sym} 1580 650 0 0 {name=l63 sig_type=std_logic lab=IOUT}
+N 1580 600 1600 600 {lab=VDD}
+C {devices/lab_pin.sym} 1600 600 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {MP2: 37 fingers of MP1, gain 37 for IOUT near 2 nA at 27 C tt} 1650 560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2080 600 0 0 {name=CID1 model=cparasitic C=10f spiceprefix=X}
+N 2080 570 2080 550 {lab=ID1}
+C {devices/lab_pin.sym} 2080 550 0 0 {name=l65 sig_type=std_logic lab=ID1}
+N 2080 630 2080 650 {lab=VSS}
+C {devices/lab_pin.sym} 2080 650 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {wire loads, estimated until the core is drawn} 2150 560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2600 600 0 0 {name=CID2 model=cparasitic C=10f spiceprefix=X}
+N 2600 570 2600 550 {lab=ID2}
+C {devices/lab_pin.sym} 2600 550 0 0 {name=l67 sig_type=std_logic lab=ID2}
+N 2600 630 2600 650 {lab=VSS}
+C {devices/lab_pin.sym} 2600 650 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CX model=cparasitic C=20f spiceprefix=X}
+N 0 870 0 850 {lab=X}
+C {devices/lab_pin.sym} 0 850 0 0 {name=l69 sig_type=std_logic lab=X}
+N 0 930 0 950 {lab=VSS}
+C {devices/lab_pin.sym} 0 950 0 0 {name=l70 sig_type=std_logic lab=VSS}
+T {X and C run along the M2 array} 70 860 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 520 900 0 0 {name=CC model=cparasitic C=10f spiceprefix=X}
+N 520 870 520 850 {lab=C}
+C {devices/lab_pin.sym} 520 850 0 0 {name=l71 sig_type=std_logic lab=C}
+N 520 930 520 950 {lab=VSS}
+C {devices/lab_pin.sym} 520 950 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1040 900 0 0 {name=CM3D model=cparasitic C=5f spiceprefix=X}
+N 1040 870 1040 850 {lab=M3D}
+C {devices/lab_pin.sym} 1040 850 0 0 {name=l73 sig_type=std_logic lab=M3D}
+N 1040 930 1040 950 {lab=VSS}
+C {devices/lab_pin.sym} 1040 950 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1560 900 0 0 {name=COD model=cparasitic C=10f spiceprefix=X}
+N 1560 870 1560 850 {lab=OD}
+C {devices/lab_pin.sym} 1560 850 0 0 {name=l75 sig_type=std_logic lab=OD}
+N 1560 930 1560 950 {lab=VSS}
+C {devices/lab_pin.sym} 1560 950 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2080 900 0 0 {name=CITAIL model=cparasitic C=5f spiceprefix=X}
+N 2080 870 2080 850 {lab=ITAIL}
+C {devices/lab_pin.sym} 2080 850 0 0 {name=l77 sig_type=std_logic lab=ITAIL}
+N 2080 930 2080 950 {lab=VSS}
+C {devices/lab_pin.sym} 2080 950 0 0 {name=l78 sig_type=std_logic lab=VSS}
