@@ -8,10 +8,14 @@ set checks {
     divider tt {}  m4_margin_ut   >= 0
     divider tt {}  tail_margin_ut >= 0
     divider tt {}  vx_margin_ut   >= 0
+    divider tt {}  od_margin_ut   >= 0
+    divider tt {}  vx_coarse0_margin_ut >= 0
     divider ff {}  m1_margin_ut   >= 0
     divider ff {}  m4_margin_ut   >= 0
     divider ff {}  tail_margin_ut >= 0
     divider ff {}  vx_margin_ut   >= 0
+    divider ff {}  od_margin_ut   >= 0
+    divider ff {}  vx_coarse0_margin_ut >= 0
     sensor  tt {}  id2_na         >  0
     sensor  ss {}  id2_na         >  0
     sensor  ff {}  id2_na         >  0
@@ -28,7 +32,7 @@ set runs [dict create]
 foreach {bench corner at figure comparison bound} $checks {
     set key [list $bench $corner $at]
     if {![dict exists $runs $key]} {
-        set command [list signoff sim signoff/liarra.toml $bench --corner $corner]
+        set command [list signoff sim signoff/liarra.toml $bench --corner $corner --samples 0]
         foreach setting $at {
             lappend command --at $setting
         }
