@@ -29,7 +29,11 @@ proc ::liarra::chain::run {name text} {
     set channel [open $deck w]
     puts $channel $text
     close $channel
-    if {[catch {exec ngspice -b $deck -o $log 2>@1} problem]} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck -o $log 2>@1} problem]
+    cd $here
+    if {$failed} {
         error "ngspice $name failed: $problem"
     }
     set channel [open $log r]
