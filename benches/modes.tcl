@@ -8,7 +8,8 @@ puts "fine code from the trim: $code"
 
 set count_errors {}
 set word_errors {}
-foreach interval [::liarra::chain::intervals modes $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD) $code $coarse {1 2 4}] {
+# intervals of 4 ms (131 cycles) keep three bursts within the run's CPU budget
+foreach interval [::liarra::chain::intervals modes $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD) $code $coarse {1 2 4} 131] {
     puts "interval: $interval"
     lappend count_errors [dict get $interval count_error]
     lappend word_errors [dict get $interval word_error]

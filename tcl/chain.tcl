@@ -127,7 +127,6 @@ proc ::liarra::chain::trim {{coarse 3}} {
 # d_cosim, over one interval for each power in the list
 namespace eval ::liarra::chain {
     variable sys_period [expr {1.0 / 32768}]
-    variable interval_cycles 1311
 }
 
 proc ::liarra::chain::pwl {points} {
@@ -138,10 +137,10 @@ proc ::liarra::chain::pwl {points} {
     append text " )"
 }
 
-proc ::liarra::chain::intervals {name temp vdd code coarse powers} {
+# an interval is a whole number of clk_sys cycles; 1311 is the product's 40 ms
+proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycles 1311}} {
     variable root
     variable sys_period
-    variable interval_cycles
     set edge 20e-9
 
     # ticks in the low half of clk_sys, an interval of whole cycles apart
@@ -228,7 +227,7 @@ eprvcd d_clk_sys d_tick @outputs > @name.vcd
     set wave [::liarra::read_wrdata [file join $folder $name.txt] $stop]
     set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] $low $high]
     set changes [::liarra::read_vcd [file join $folder $name.vcd]]
-    analyse $changes $edges $ticks $powers $coarse
+    analyse $changes $edges $ticks $powers $coarse $interval_cycles
 }
 
 # value of a bus of one-bit signals NAME0, NAME1, ... at a time
@@ -257,8 +256,7 @@ proc ::liarra::chain::rising_times {changes name} {
 }
 
 # each interval's count, the deck's CCO edges in the same window, and the step
-proc ::liarra::chain::analyse {changes edges ticks powers coarse} {
-    variable interval_cycles
+proc ::liarra::chain::analyse {changes edges ticks powers coarse interval_cycles} {
     set sys_edges [rising_times $changes d_clk_sys]
 
     # the first count update fixes the logic's latency after its tick

@@ -1,0 +1,34 @@
+Design failures
+===============
+
+Each failure met while the design was built, with its cause and the fix that the design now carries. Figures name the run that gave them.
+
+Divider law error from unequal drain voltages
+---------------------------------------------
+
+With M2's drain at VDD and M3's drain one pMOS diode lower, the two loop devices of L = 1 µm saw different V_DS, and drain-induced barrier lowering made I_OUT 15% low against the translinear law at -40 °C and 5% low at 85 °C (divider testbench, schematic, tt). A diode-connected hv nMOS (M2C) now sets M2's drain one V_GS below VDD, and a cascode (M3C) holds M3's drain at the same level. The law error is -0.8% at 27 °C tt and -4.7% at -40 °C ss after the fix.
+
+Long loop devices lose V_X headroom
+-----------------------------------
+
+Single long hv nMOS devices for M1 and M4 had a threshold about 50 mV below the short loop devices M2 and M3, which cost 1.5 U_T of V_X and left the tail mirror unsaturated at COARSE = 0. M1 and M4 are now stacks of four L = 1 µm segments, whose threshold matches M2 and M3.
+
+Apparent energy too high at the planned ΔV
+------------------------------------------
+
+The planned ΔV of 135 mV at 300 K assumed a slope factor near 1.3. The kit's lv pMOS has η of about 1.22 (1.20 at -40 °C to 1.25 at 85 °C), so 135 mV gave about 0.19 eV at code 6 and the slow corner would have needed a code below 0 (sensor testbench, schematic). The ladder's tap resistance was lowered so that code 6 gives ΔV = 114.6 mV at 27 °C tt and an I_OUT energy of 0.1725 eV. The sensor ratio I_D1/I_D2 now runs from 237 at -40 °C to 12 at 85 °C.
+
+Sensor 2's current against its node's leakage
+---------------------------------------------
+
+The plan asks for I_D2 of at least 100 times its node's leakage everywhere. The leakage on the sensor drains is mostly the model's gate-edge junction current (about 5 pA/µm at 85 °C and 1 V reverse bias) and gate-to-drain tunnelling. Three attempts gave 43, 62 and 94 times at 27 °C tt and 4.9 to 13 times at 85 °C (sensor testbench, schematic). The kept sizing (15.6/1.3 µm, 62 times at 27 °C tt, 8.1 at 85 °C tt, 12.4 at 85 °C ff) holds the inversion-coefficient and matching targets. The ratio scales with 1/L, and reaching 100 times at 85 °C with an lv pMOS would need L of 0.25 µm or less, which breaks the matching target. The leakage is inside every simulated figure, where it reads I_D2 about 10% high at 85 °C. This stays open.
+
+Verilator ports wider than 32 bits
+----------------------------------
+
+ngspice's Verilator shim for d_cosim compiles no port wider than 32 bits, so a wrapper with one 90-bit output vector failed to build. The wrapper now has three 30-bit output words, which d_cosim still lists as one vector from the top bit down.
+
+Transient of the chain stopped by a collapsing time step
+--------------------------------------------------------
+
+The analog chain's transient stopped with "timestep too small" (reported on node en or on the divider's output diode) after 0.1 to 1.7 ms with the default truncation-error tolerance, whatever the other tolerances (rate testbench, schematic, tt). All simulations now run with trtol = 1 beside method = gear, reltol = 1e-4, abstol = 1e-15 and gmin = 1e-15, and the chain runs to its end.

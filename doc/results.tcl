@@ -1,0 +1,61 @@
+# Writes the README's table of results from the last whole signoff run:
+# tclsh doc/results.tcl [build/signoff/liarra] [README.md]
+set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff/liarra"}]
+set readme [expr {[llength $argv] > 1 ? [lindex $argv 1] : "README.md"}]
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# row names in the order of the limits file, which is the table's order
+set names {}
+foreach {-> name} [regexp -all -inline {\[\[spec\]\]\s*\nname\s*=\s*"([^"]+)"} [slurp signoff/liarra.limits.toml]] {
+    lappend names $name
+}
+
+# the netlist each value came from
+set sources [dict create]
+foreach line [lrange [split [string trim [slurp $run/spec/values.csv]] "\n"] 1 end] {
+    lassign [split $line ,] row where value unit netlist
+    dict set sources $row [dict get {schematic schematic extracted "extracted layout" model model} $netlist]
+}
+
+set rows {}
+foreach line [split [slurp $run/spec/table.md] "\n"] {
+    if {[regexp {^\|\s*(Row|---)} $line] || ![string match |* $line]} {
+        continue
+    }
+    lappend rows [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+}
+if {[llength $rows] != [llength $names]} {
+    error "the table has [llength $rows] rows and the limits file [llength $names]"
+}
+
+set report [slurp $run/report.json]
+regexp {"verdict":\s*"([A-Z]+)"} $report -> verdict
+regexp {"version":\s*"([^"]+)"} $report -> version
+set when [clock format [file mtime $run/report.json] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+set commit [string trim [exec git rev-parse --short HEAD]]
+
+set table "Figures of the signoff run of $when on commit $commit (signoff $version, verdict $verdict), written by doc/results.tcl.\n\n"
+append table "| Row | Limit | Worst | Unit | Where | Source | Status |\n|---|---|---|---|---|---|---|\n"
+foreach name $names row $rows {
+    lassign $row about limit worst unit where least greatest status
+    set source [expr {[dict exists $sources $name] ? [dict get $sources $name] : "none"}]
+    append table "| $name | $limit | $worst | $unit | $where | $source | $status |\n"
+}
+
+set text [slurp $readme]
+set begin "<!-- results: begin -->"
+set end "<!-- results: end -->"
+set first [string first $begin $text]
+set last [string first $end $text]
+if {$first < 0 || $last < $first} {
+    error "$readme has no results markers"
+}
+set channel [open $readme w]
+puts -nonewline $channel "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$table[string range $text $last end]"
+close $channel

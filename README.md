@@ -1,0 +1,62 @@
+# Liarra
+
+Liarra is a thermal-dose macro for IHP SG13G2. It accumulates the consumed life of temperature-sensitive goods at an apparent activation energy of up to 0.7 eV, from a 1.08 V to 1.32 V rail over -40 °C to 85 °C.
+
+Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents in the ratio exp(ΔV/ηU_T). ΔV is a reference current times an rhigh resistance, so the ratio follows an Arrhenius law near 0.175 eV, a 21-fold span over temperature. A translinear divider gives I_OUT = I_REF·I_D2/I_D1, and a current-starved ring oscillator (CCO) turns I_OUT into pulses. The logic counts the pulses of each interval, raises the count to n = 1, 2 or 4, and adds it to a 72-bit accumulator, so the dose carries n times the analog energy.
+
+```
+           IREF    COARSE[1:0] FINE[3:0]                      EN
+             |          |         |                            |
+        +----v----------v---------v---+   VG1, VG2   +------+  |  +-----+ CLKOUT  +-------------+
+        | liarra_ladder               |------------->|sensor|  +->| CCO |-------->| liarra_logic|--> acc[71:0]
+        | IREF mirrors, pMOS head,    |   ITAIL      |  +   | IOUT|     | clk_cco |  Gray count, |--> count[15:0]
+        | rhigh taps, tap multiplexer |------------->|divider|---->|     |         |  power, acc  |--> saturated
+        +-----------------------------+              +------+     +-----+         +-------------+--> overrun
+                                                   liarra_core                      clk_sys, tick, rst_n, nsel
+```
+
+## Results
+
+<!-- results: begin -->
+<!-- results: end -->
+
+Rows not met, and parts not built yet, are listed in `signoff/pending` with their best figure and reason.
+
+## Set-up
+
+The tools are the ones on the chip design machine: ngspice 45, xschem, Verilator, Icarus Verilog, Yosys and Tcl, with the IHP SG13G2 kit under `$PDK_ROOT`. The project also needs the sign-off command `signoff`, which judges every figure against the locked limits in `signoff/liarra.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off.
+
+```
+make typ     # whole circuit at tt, 1.2 V, 27 °C: CCO frequency and accumulator word after one interval
+make test    # measurement code tests, logic tests in Icarus, design-review block testbenches
+```
+
+The test command that CI runs is `make check`. It builds every netlist and the logic's simulation views from source, runs `make test`, runs `signoff run signoff/liarra.toml` whole and prints `signoff/pending`.
+
+## Commands
+
+| Command | What it runs |
+|---|---|
+| `make typ` | whole circuit at the typical corner after the trim, one interval at n = 4 |
+| `make rate CORNER=ss VDD=1.08 TEMP=-40 CODE=7` | one rate point of the analog chain |
+| `make arrhenius CODE=7` | activation-energy fit over -40, 0, 27 and 85 °C; without CODE the trim picks the code |
+| `make mc CORNER=ss VDD=1.08` | rate spread at 27 °C over 30 fixed-seed mismatch samples |
+| `make test` | tests of the measurement code, Icarus logic tests, design-review block testbenches |
+| `make signoff` | `signoff run` on the whole configuration, then the pending list |
+| `make core`, `make dose`, `make logic` | not built yet; each stops with a message |
+
+CORNER is one of tt, ss and ff. CODE is a fine code from 0 to 15. VDD and TEMP must be numbers.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: liarra_ladder, liarra_sensor, liarra_divider, liarra_cco |
+| `spice/` | liarra_core and liarra_analog, hand-written |
+| `rtl/` | liarra_logic and the wrapper for ngspice's d_cosim |
+| `logic/` | Yosys script onto sg13g2_stdcell, the Verilator build, make rules |
+| `benches/` | ngspice testbenches and the Tcl command testbenches |
+| `tcl/` | Arrhenius fit, trim search, waveform readers, error figures |
+| `tests/` | tests of the Tcl code, logic tests, block testbench checks |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `doc/` | design-review table, design failures, results script |
