@@ -10,4 +10,5 @@ xwire_vg1 VG1 VSS cparasitic c=5f
 xwire_vg2 VG2 VSS cparasitic c=5f
 xwire_itail ITAIL VSS cparasitic c=5f
 xwire_iout IOUT VSS cparasitic c=5f
+xwire_en EN VSS cparasitic c=10f
 .ends liarra_analog

@@ -47,6 +47,22 @@ proc ::liarra::chain::run {name text} {
     return $output
 }
 
+# ngspice can stop with a collapsing time step where a ring edge meets a
+# breakpoint; the run is made once more with a quarter of the largest step
+proc ::liarra::chain::retry_small_steps {name text} {
+    if {[catch {run $name $text} problem]} {
+        if {![string match "*imestep too small*" $problem]} {
+            error $problem
+        }
+        if {![regexp -line {^(tran \S+ \S+ 0 )(\S+)$} $text line head largest]} {
+            error $problem
+        }
+        puts "$name: $problem; again with a quarter of the largest step"
+        set text [string map [list $line "$head[expr {$largest / 4.0}]"] $text]
+        run $name $text
+    }
+}
+
 # analog chain with its drive, started by EN at 1 us
 proc ::liarra::chain::deck {title temp vdd code coarse body} {
     variable root
@@ -93,7 +109,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata @name.txt v(clkout)
 .endc}]
-        run $name [deck "chain rate" $temp $vdd $code $coarse $body]
+        retry_small_steps $name [deck "chain rate" $temp $vdd $code $coarse $body]
         set wave [::liarra::read_wrdata [file join $::env(SIGNOFF_DIR) $name.txt] $stop]
         set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] \
             [expr {0.3 * $vdd}] [expr {0.7 * $vdd}]]
@@ -222,7 +238,7 @@ wrdata @name.txt v(clkout)
 eprvcd d_clk_sys d_tick @outputs > @name.vcd
 .endc}]
 
-    run $name [deck "whole circuit" $temp $vdd $code $coarse $body]
+    retry_small_steps $name [deck "whole circuit" $temp $vdd $code $coarse $body]
     set folder $::env(SIGNOFF_DIR)
     set wave [::liarra::read_wrdata [file join $folder $name.txt] $stop]
     set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] $low $high]
