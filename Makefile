@@ -35,7 +35,7 @@ typ: build
 
 rate: netlists
 	@tclsh tcl/arguments.tcl CORNER=$(CORNER) $(if $(CODE),CODE=$(CODE)) $(if $(VDD),VDD=$(VDD)) $(if $(TEMP),TEMP=$(TEMP))
-	$(SIM) rate --corner $(CORNER) $(if $(CODE),--at code=$(CODE)) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+	$(SIM) rate --corner $(CORNER) --samples 0 $(if $(CODE),--at code=$(CODE)) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(filter -%,$(TEMP)),--at tstop=12e-3)
 
 arrhenius: netlists
 	@tclsh tcl/arguments.tcl CORNER=$(CORNER) $(if $(CODE),CODE=$(CODE))

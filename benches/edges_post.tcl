@@ -4,6 +4,17 @@ source [file join $root tcl liarra.tcl]
 lassign $argv mode file stop
 
 set vdd $env(SIGNOFF_VDD)
+
+# the deck's last tstop, as signoff appends its own parameters
+if {$stop eq "tstop"} {
+    set channel [open [file join $env(SIGNOFF_DIR) run.sp] r]
+    set matches [regexp -all -inline -line {^\.param\s+tstop\s*=\s*(\S+)} [read $channel]]
+    close $channel
+    if {![llength $matches]} {
+        error "the deck sets no tstop"
+    }
+    set stop [::liarra::spice_number [lindex $matches end]]
+}
 set wave [::liarra::read_wrdata [file join $env(SIGNOFF_DIR) $file] $stop]
 set signal [lindex [dict keys $wave] 1]
 set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave $signal] [expr {0.3 * $vdd}] [expr {0.7 * $vdd}]]

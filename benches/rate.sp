@@ -1,5 +1,6 @@
 * liarra rate at one fine code
 .param code=6
+.param tstop=3m
 .include $ROOT/spice/liarra_analog.spice
 .include $ROOT/benches/drive.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -11,10 +12,14 @@ ren en_source en 10k
 xanalog iref coarse1 coarse0 fine3 fine2 fine1 fine0 en clkout vdd 0 liarra_analog
 xclock_gate clk_cco clkout vdd 0 sg13g2_buf_1
 
+* a cold run needs a longer tstop, as make rate gives it; a largest step of
+* 0.25 us keeps the time step from collapsing at a ring edge
+.tran 0.1u {tstop} 0 0.25u
+
 .control
 set num_threads=1
 save v(clkout)
-tran 0.1u 3m 0 1u
+run
 set wr_singlescale
 set wr_vecnames
 wrdata clkout.txt v(clkout)

@@ -33,12 +33,16 @@ proc ::liarra::chain::run {name text} {
     cd $folder
     set failed [catch {exec ngspice -b $deck -o $log 2>@1} problem]
     cd $here
+    set output ""
+    if {[file readable $log]} {
+        set channel [open $log r]
+        set output [read $channel]
+        close $channel
+    }
     if {$failed} {
+        regexp -line {^.*(?:[Ee]rror|too small).*$} $output problem
         error "ngspice $name failed: $problem"
     }
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
     foreach pattern {{[Ee]rror} {[Ff]atal} {aborted} {[Tt]imestep too small} {no such vector}} {
         if {[regexp -line "^.*$pattern.*$" $output line]} {
             error "ngspice $name: $line"
@@ -95,7 +99,7 @@ proc ::liarra::chain::frequency {temp vdd code {coarse 3}} {
     if {[dict exists $frequencies $key]} {
         return [dict get $frequencies $key]
     }
-    set periods 10
+    set periods 6
     for {set attempt 1} {$attempt <= 3} {incr attempt} {
         set stop [expr {1e-6 + ($periods + 3) / [expected_hz $temp]}]
         set step [expr {0.01 / [expected_hz $temp] / 4}]

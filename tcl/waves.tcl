@@ -1,5 +1,20 @@
 namespace eval ::liarra {}
 
+# a SPICE number such as 3m or 1.5e-3
+proc ::liarra::spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*$} $text -> mantissa suffix]} {
+        error "'$text' is not a SPICE number"
+    }
+    if {![string is double -strict $mantissa]} {
+        error "'$text' is not a SPICE number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    expr {$mantissa * [dict get $scales [string tolower $suffix]]}
+}
+
 # ngspice wrdata output with wr_singlescale and wr_vecnames set: a header of
 # vector names, then one time column and one column a vector
 proc ::liarra::read_wrdata {path until} {

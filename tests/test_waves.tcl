@@ -31,3 +31,8 @@ check_error "vcd of a missing signal fails" {::liarra::vcd_value_at $changes ove
 set changes [::liarra::read_vcd [file join $cases logic_dumpvars_first.vcd]]
 check "vcd first values at time zero" {::liarra::vcd_value_at $changes count0 5e-9} 1
 check "vcd signal named by a digit" {::liarra::vcd_value_at $changes count0 13e-9} 0
+
+check_near "spice number with a milli suffix" {::liarra::spice_number 3m} 3e-3 1e-15
+check_near "spice number in plain form" {::liarra::spice_number 1.2e-2} 1.2e-2 1e-15
+check_near "spice number in mega" {::liarra::spice_number 1Meg} 1e6 1e-6
+check_error "garbled spice number" {::liarra::spice_number x3} "*not a SPICE number*"

@@ -45,7 +45,25 @@ The test command that CI runs is `make check`. It builds every netlist and the l
 | `make signoff` | `signoff run` on the whole configuration, then the pending list |
 | `make core`, `make dose`, `make logic` | not built yet; each stops with a message |
 
-CORNER is one of tt, ss and ff. CODE is a fine code from 0 to 15. VDD and TEMP must be numbers.
+CORNER is one of tt, ss and ff. CODE is a fine code from 0 to 15. VDD and TEMP must be numbers. A rate point below 0 °C runs 12 ms instead of 3 ms, because the CCO is slow there.
+
+## Operation
+
+The bench supplies IREF (100 nA from VDD), clk_sys (32.768 kHz) and the interval tick (40 ms). The ladder holds its pMOS head current at every coarse setting and sets ΔV = V_G2 - V_G1 by the fine tap, each code 4% above the one below, with code 6 nominal. The fine code is chosen once for each process corner at 1.2 V, as the code whose fitted energy over -40, 0, 27 and 85 °C lies nearest 0.175 eV (procedure `::liarra::chain::trim`).
+
+The logic samples its Gray counter through a two-flop synchroniser on every clk_sys edge. Each synchronised tick closes an interval. The count updates on the clk_sys edge E and covers the CCO edges in (E_prev - 2 T_sys, E - 2 T_sys]. It saturates at 65535. The count is shifted right by 3 - COARSE bits, raised to n by a serial shift-and-add multiplier, and added into the saturating 72-bit accumulator, which is updated 1, 17 or 49 cycles after E for n = 1, 2 or 4. A tick during a burst sets overrun and is otherwise ignored. rst_n clears every register and is released through two flops in each clock domain, so the first two CCO edges after its release are not counted.
+
+| Pin | Direction | Function |
+|---|---|---|
+| IREF | in | reference current, 100 nA sourced from VDD |
+| COARSE1, COARSE0 | in | coarse energy setting, 3 is 0.175 eV, 2, 1 and 0 scale ΔV to 6/7, 5/7 and 4/7 |
+| FINE3 to FINE0 | in | fine trim, 4% of ΔV a step, code 6 nominal |
+| EN | in | CCO enable, high runs the ring |
+| CLKOUT | out | CCO output, clk_cco of the logic |
+| clk_sys, tick, rst_n | in | logic clock, interval tick, asynchronous reset (active low) |
+| nsel[1:0] | in | power n: 1 for n = 1, 2 for n = 2, 3 for n = 4 (0 counts as n = 1) |
+| acc[71:0], count[15:0] | out | dose accumulator and the last interval's count |
+| saturated, overrun | out | sticky flags: a count reached 65535, a tick came during a burst |
 
 ## Layout of the project
 
