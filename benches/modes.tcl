@@ -3,8 +3,7 @@ source [file join $root tcl liarra.tcl]
 source [file join $root tcl chain.tcl]
 
 set coarse 3
-set code [dict get [::liarra::chain::trim $coarse] code]
-puts "fine code from the trim: $code"
+set code [::liarra::chain::trimmed_code $coarse]
 
 set count_errors {}
 set word_errors {}

@@ -60,7 +60,7 @@ The architecture was reviewed once before any design work, by reading and hand c
      - serious
      - The burst takes at most 64 cycles, the idd window is about 2.5 ms with a short first interval, the testbench sets a measured ``minutes``, and the stretch row runs at tt and ff only.
      - The recorded CPU time of each idd run in the results.
-     - yes
+     - no: the idd testbench does not finish within the run limit yet
    * - B3
      - The CCO buffer's crowbar current is eight times its budget, because a starved stage gives edges of about 6.7 µs into the first unstarved gate.
      - moderate
@@ -78,4 +78,4 @@ The architecture was reviewed once before any design work, by reading and hand c
      - moderate
      - The modes testbench is budgeted 12 minutes.
      - The recorded CPU time of the modes run in the results.
-     - yes
+     - partly: modes runs 4 ms intervals to fit, and its time is in the signoff log

@@ -31,4 +31,14 @@ ngspice's Verilator shim for d_cosim compiles no port wider than 32 bits, so a w
 Transient of the chain stopped by a collapsing time step
 --------------------------------------------------------
 
-The analog chain's transient stopped with "timestep too small" (reported on node en or on the divider's output diode) after 0.1 to 1.7 ms with the default truncation-error tolerance, whatever the other tolerances (rate testbench, schematic, tt). All simulations now run with trtol = 1 beside method = gear, reltol = 1e-4, abstol = 1e-15 and gmin = 1e-15, and the chain runs to its end.
+The analog chain's transient stopped with "timestep too small" (reported on node en or on the divider's output diode) after 0.1 to 4 ms, whatever the tolerances (rate, arrhenius and modes testbenches, schematic, tt). Three changes were made. Every simulation runs with trtol = 1 beside method = gear, reltol = 1e-4, abstol = 1e-15 and gmin = 1e-15. EN carries its estimated wire load of 10 fF in liarra_analog. A chain transient that still stops is run once more with a quarter of its largest time step, and the rate testbench uses a largest step of 0.25 µs. The stop is not cured at its root, and some runs still end this way, so the rows that depend on them stay in the pending list.
+
+Run time of the interval testbenches
+------------------------------------
+
+The analog chain costs about 0.5 s of CPU a CCO period on the schematic, with d_cosim and the bridges about three times more than the chain alone. One 40 ms interval at 27 °C tt (about 560 periods with the early CCO cut) ran 30 minutes without finishing, and 3600 periods at 85 °C ff cannot finish within signoff's 30-minute limit. The modes testbench therefore runs its three intervals at n = 1, 2 and 4 over 4 ms each (131 clk_sys cycles), which holds every burst. The whole testbench keeps the product's 40 ms interval, and its rows stay pending until the chain simulates faster.
+
+Standard-cell logic in ngspice
+------------------------------
+
+The Yosys netlist has 1743 cells and 275 flip-flops. Its operating point took about 250 s with KLU, because the PSP noise nodes are singular there and gmin stepping starts, and each clock edge cost about 25 s of CPU in transient at reltol = 1e-3 (smoke deck, logic alone, tt). A 2.5 ms window holds about 300 edges, so the idd testbench cannot finish within 30 minutes in this form. The logic alone drew 0.67 µA over 18 µs and 0.75 µA over two clk_sys cycles at tt, against a budget line of 0.60 µA. This stays open.

@@ -58,13 +58,16 @@ proc ::liarra::chain::retry_small_steps {name text} {
         if {![string match "*imestep too small*" $problem]} {
             error $problem
         }
-        if {![regexp -line {^(tran \S+ \S+ 0 )(\S+)$} $text line head largest]} {
-            error $problem
-        }
         puts "$name: $problem; again with a quarter of the largest step"
-        set text [string map [list $line "$head[expr {$largest / 4.0}]"] $text]
-        run $name $text
+        run $name [quarter_step $text]
     }
+}
+
+proc ::liarra::chain::quarter_step {text} {
+    if {![regexp -line {^(tran \S+ \S+ 0 )(\S+)$} $text line head largest]} {
+        error "the deck has no tran line with a largest step"
+    }
+    string map [list $line "$head[expr {[::liarra::spice_number $largest] / 4.0}]"] $text
 }
 
 # analog chain with its drive, started by EN at 1 us
@@ -134,6 +137,13 @@ proc ::liarra::chain::energy {vdd code {coarse 3}} {
         lappend rates [frequency $temp $vdd $code $coarse]
     }
     ::liarra::arrhenius_fit $temps $rates
+}
+
+# the trimmed code for a command testbench, with its line in the log
+proc ::liarra::chain::trimmed_code {coarse} {
+    set code [dict get [trim $coarse] code]
+    puts "fine code from the trim: $code"
+    return $code
 }
 
 # the one trim: fine code at 1.2 V whose fitted energy is nearest 0.175 eV

@@ -3,28 +3,16 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 # bench, corner, temperatures, figure, comparison, bound
-set checks {
-    divider tt {}  m1_margin_ut   >= 0
-    divider tt {}  m4_margin_ut   >= 0
-    divider tt {}  tail_margin_ut >= 0
-    divider tt {}  vx_margin_ut   >= 0
-    divider tt {}  od_margin_ut   >= 0
-    divider tt {}  vx_coarse0_margin_ut >= 0
-    divider ff {}  m1_margin_ut   >= 0
-    divider ff {}  m4_margin_ut   >= 0
-    divider ff {}  tail_margin_ut >= 0
-    divider ff {}  vx_margin_ut   >= 0
-    divider ff {}  od_margin_ut   >= 0
-    divider ff {}  vx_coarse0_margin_ut >= 0
-    sensor  tt {}  id2_na         >  0
-    sensor  ss {}  id2_na         >  0
-    sensor  ff {}  id2_na         >  0
-    sensor  tt {}  id1_na         >  0
-    sensor  ss {}  id1_na         >  0
-    sensor  ff {}  id1_na         >  0
-    cco     tt {}  edge_ns        <= 100
-    cco     tt {}  ibuf_na        >  0
+set checks {}
+foreach corner {tt ff} {
+    foreach margin {m1 m4 tail vx od vx_coarse0} {
+        lappend checks divider $corner {} ${margin}_margin_ut >= 0
+    }
 }
+foreach corner {tt ss ff} {
+    lappend checks sensor $corner {} id1_na > 0 sensor $corner {} id2_na > 0
+}
+lappend checks cco tt {} edge_ns <= 100 cco tt {} ibuf_na > 0
 
 set passed 0
 set failed 0
