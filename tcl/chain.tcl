@@ -168,7 +168,7 @@ proc ::liarra::chain::pwl {points} {
 }
 
 # an interval is a whole number of clk_sys cycles; 1311 is the product's 40 ms
-proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycles 1311}} {
+proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycles 1311} {largest 1e-6}} {
     variable root
     variable sys_period
     set edge 20e-9
@@ -214,7 +214,7 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycl
     set body [string map [list @root $root @stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
         @period $sys_period @vdd $vdd @edge $edge @reset $reset @tick [pwl $tick_points] \
         @nsel0 [lindex $nsel_points 0] @nsel1 [lindex $nsel_points 1] @coarse1 $coarse1 @coarse0 $coarse0 \
-        @threshold $threshold @outputs [join $outputs] @stop $stop @name $name] {
+        @largest $largest @threshold $threshold @outputs [join $outputs] @stop $stop @name $name] {
 .include @stdcells
 .model liarra_logic_model d_cosim simulation="@root/build/logic/liarra_logic_cosim.so"
 .model bench_adc adc_bridge in_low=@threshold in_high=@threshold
@@ -245,7 +245,7 @@ alogic [d_coarse1 d_coarse0 d_nsel1 d_nsel0 d_rst_n d_tick d_clk_sys d_clk_cco] 
 .control
 set num_threads=1
 save v(clkout)
-tran 1u @stop 0 1u
+tran 1u @stop 0 @largest
 set wr_singlescale
 set wr_vecnames
 wrdata @name.txt v(clkout)
