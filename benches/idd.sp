@@ -5,9 +5,8 @@
 .include $ROOT/build/logic/liarra_logic.spice
 .param sys_period={1 / 32768}
 
-* KLU and the trapezoidal rule, because the standard-cell logic takes several times
-* longer with the sparse solver and gear, and the average moves by less than 2%
-.options klu method=trap noinit
+* KLU, because the sparse solver takes several times longer on the standard cells
+.options klu noinit
 
 vsupply vdd 0 {vdd}
 xdrive iref coarse1 coarse0 fine3 fine2 fine1 fine0 vdd 0 liarra_drive coarse=3 fine=6
@@ -127,14 +126,46 @@ xload_count0 count0 0 cparasitic c=10f
 xload_saturated saturated 0 cparasitic c=10f
 xload_overrun overrun 0 cparasitic c=10f
 
+.csparam threshold = {vdd / 2}
+
 * the window holds the opening tick, the short first interval, the closing tick and its burst
 .control
 set num_threads=1
 save vsupply#branch
-tran 1u 1.8m 0 10u
++ v(count15) v(count14) v(count13) v(count12) v(count11) v(count10) v(count9) v(count8)
++ v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
++ v(acc23) v(acc22) v(acc21) v(acc20) v(acc19) v(acc18) v(acc17) v(acc16)
++ v(acc15) v(acc14) v(acc13) v(acc12) v(acc11) v(acc10) v(acc9) v(acc8)
++ v(acc7) v(acc6) v(acc5) v(acc4) v(acc3) v(acc2) v(acc1) v(acc0)
+
+* the ring edges need the rate bench's largest step of 0.25 us
+tran 0.1u 1.8m 0 0.25u
 meas tran charge integ vsupply#branch from=0.1m to=1.8m
 let idd_ua = -charge / 1.7m * 1e6
-echo "idd_ua = $&idd_ua"
+
+* words at the end of the window
+let last = length(time) - 1
+let count_word = 0
+let acc_word = 0
+let bit = 0
+while bit < 24
+  if bit < 16
+    let level = v(count$&bit)
+    let count_word = count_word + 2^bit * (level[last] gt threshold)
+  end
+  let level = v(acc$&bit)
+  let acc_word = acc_word + 2^bit * (level[last] gt threshold)
+  let bit = bit + 1
+end
+echo "count = $&count_word"
+echo "acc_word = $&acc_word"
+
+* A window without the burst's accumulator step does not bound the interval, so it prints no figure.
+if count_word > 0 & acc_word = count_word^4
+  echo "idd_ua = $&idd_ua"
+else
+  echo "idd: the burst left no accumulator step of count^4"
+end
 echo "cpu_s = `ps -o times= -p $$`"
 .endc
 .end

@@ -78,4 +78,4 @@ The architecture was reviewed once before any design work, by reading and hand c
      - moderate
      - The modes testbench is budgeted 12 minutes.
      - The recorded CPU time of the modes run in the results.
-     - partly: modes runs 4 ms intervals to fit, and its time is in the signoff log
+     - partly: modes runs 2.2 ms intervals to fit, and its time is in the signoff log

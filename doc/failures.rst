@@ -36,7 +36,7 @@ The analog chain's transient stopped with "timestep too small" (reported on node
 Run time of the interval testbenches
 ------------------------------------
 
-The analog chain costs about 0.5 s of CPU a CCO period on the schematic, with d_cosim and the bridges about three times more than the chain alone. One 40 ms interval at 27 °C tt (about 560 periods with the early CCO cut) ran 30 minutes without finishing, and 3600 periods at 85 °C ff cannot finish within signoff's 30-minute limit. The modes testbench therefore runs its three intervals at n = 1, 2 and 4 over 4 ms each (131 clk_sys cycles), which holds every burst. The whole testbench keeps the product's 40 ms interval, and its rows stay pending until the chain simulates faster.
+The analog chain costs about 0.5 s of CPU a CCO period on the schematic, with d_cosim and the bridges about three times more than the chain alone. One 40 ms interval at 27 °C tt (about 560 periods with the early CCO cut) ran 30 minutes without finishing, and 3600 periods at 85 °C ff cannot finish within signoff's 30-minute limit. The modes testbench therefore runs its three intervals at n = 1, 2 and 4 over 2.2 ms each (72 clk_sys cycles), which holds every burst, with a largest time step of 0.25 µs. The whole testbench keeps the product's 40 ms interval, and its rows stay pending until the chain simulates faster.
 
 Standard-cell logic in ngspice
 ------------------------------

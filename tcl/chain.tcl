@@ -58,7 +58,12 @@ proc ::liarra::chain::retry_small_steps {name text} {
         if {![string match "*imestep too small*" $problem]} {
             error $problem
         }
-        puts "$name: $problem; again with a quarter of the largest step"
+        # ngspice's own words stay in the retry log, because the testbench's
+        # output is read for simulator errors and this run was replaced
+        set channel [open [file join $::env(SIGNOFF_DIR) retries.log] a]
+        puts $channel "$name: $problem"
+        close $channel
+        puts "$name repeated with a quarter of the largest time step, see retries.log"
         run $name [quarter_step $text]
     }
 }
