@@ -42,3 +42,8 @@ Standard-cell logic in ngspice
 ------------------------------
 
 The Yosys netlist has 1743 cells and 275 flip-flops. Its operating point took about 250 s with KLU, because the PSP noise nodes are singular there and gmin stepping starts, and each clock edge cost about 25 s of CPU in transient at reltol = 1e-3 (smoke deck, logic alone, tt). A 2.5 ms window holds about 300 edges, so the idd testbench cannot finish within 30 minutes in this form. The logic alone drew 0.67 µA over 18 µs and 0.75 µA over two clk_sys cycles at tt, against a budget line of 0.60 µA. This stays open.
+
+CLKOUT driving the logic's flip-flops directly
+----------------------------------------------
+
+With the standard-cell logic on CLKOUT, the whole circuit stopped with "timestep too small" on the CCO's bias node vbnb or on en after 32 to 81 µs, with either solver and any largest step tried (idd testbench and a one-minute deck with 20 flip-flops on CLKOUT, schematic, tt). CLKOUT rose in 35 ns and once crossed mid-rail five times within 40 ps, a risk of double clocking. The Yosys netlist has no clock buffer, so the bench's 20 ns clk_sys edge reaches all 255 clock pins and sets about 1.3 µA of the logic's 1.59 µA. A clock buffer for clk_cco and clk_sys, and a fix of the CCO's convergence, are the next steps. This stays open.
