@@ -2,9 +2,9 @@ liarra_cco testbench: frequency, supply currents, buffer edge, ring leakage and 
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param iin=2n
+.param iin=0.5n
 .param ten=20u
-.param tstop={ten + 12*50u*2n/iin}
+.param tstop={ten + 12*50u*0.5n/iin}
 .csparam tenable={ten}
 
 * supplies

@@ -37,7 +37,7 @@ xwire_id2 id2 0 cparasitic c=10f
 
 * ring oscillator input diode as the load
 vout iout iin 0
-xload iin iin 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload iin iin 0 0 sg13_hv_nmos w=4u l=50u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xwire_iin iin 0 cparasitic c=5f
 
 * die temperature as a node, for U_T
@@ -79,8 +79,8 @@ let iout_na = i(vout) * 1e9
 let id1_na = i(vid1) * 1e9
 let id2_na = i(vid2) * 1e9
 let itail_na = i(vtail) * 1e9
-* gain 37 of the output mirror, G = 0.195 of the loop
-let law = 100 * (i(vout) / (37 * 0.195 * i(vtail) * i(vid2) / i(vid1)) - 1)
+* gain 9 of the output mirror, G = 0.195 of the loop
+let law = 100 * (i(vout) / (9 * 0.195 * i(vtail) * i(vid2) / i(vid1)) - 1)
 echo "fine_code = $code"
 echo "m1_margin_ut = $&m1_margin"
 echo "m4_margin_ut = $&m4_margin"
@@ -93,14 +93,27 @@ echo "itail_na = $&itail_na"
 echo "iout_na = $&iout_na"
 echo "law_error_pct = $&law"
 
-* lowest coarse setting gives the lowest I_D1, so the least V_X
-alter vcoarse1 dc = 0
-alter vcoarse0 dc = 0
-op
-let ut = 8.617333e-5 * (v(temperature) + 273.15)
-let vx_low = v(xdivider.x) / ut - 4
-let law_low = 100 * (i(vout) / (37 * 0.195 * i(vtail) * i(vid2) / i(vid1)) - 1)
-echo "vx_coarse0_margin_ut = $&vx_low"
-echo "law_error_coarse0_pct = $&law_low"
+* every coarse setting at the same fine code; COARSE = 0 gives the lowest
+* I_D1, so the least V_X
+foreach coarse 3 2 1 0
+  let c1 = $supply * floor($coarse / 2)
+  let c0 = $supply * ($coarse - 2 * floor($coarse / 2))
+  alter vcoarse1 dc = $&c1
+  alter vcoarse0 dc = $&c0
+  op
+  let ut = 8.617333e-5 * (v(temperature) + 273.15)
+  let m1 = v(id1) / ut - 4
+  let m4 = v(id2) / ut - 4
+  let tail = v(itail) / ut - 4
+  let vx = v(xdivider.x) / ut - 4
+  let od = (v(vdd) - v(xdivider.od)) / ut - 4
+  let law = 100 * (i(vout) / (9 * 0.195 * i(vtail) * i(vid2) / i(vid1)) - 1)
+  echo "m1_c{$coarse}_margin_ut = $&m1"
+  echo "m4_c{$coarse}_margin_ut = $&m4"
+  echo "tail_c{$coarse}_margin_ut = $&tail"
+  echo "vx_c{$coarse}_margin_ut = $&vx"
+  echo "od_c{$coarse}_margin_ut = $&od"
+  echo "law_error_c{$coarse}_pct = $&law"
+end
 .endc
 .end

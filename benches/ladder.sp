@@ -25,7 +25,7 @@ rfine0 fine0_source fine0 10k
 
 xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 itail vdd 0 liarra_ladder
 xcore vg1 vg2 itail iout vdd_rest 0 liarra_core
-xload iout iout 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload iout iout 0 0 sg13_hv_nmos w=4u l=50u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xwire_iout iout 0 cparasitic c=5f
 
 * die temperature as a node, for U_T

@@ -37,7 +37,7 @@ xwire_id2 id2 0 cparasitic c=10f
 
 * ring oscillator input diode as the load
 vout iout iin 0
-xload iin iin 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload iin iin 0 0 sg13_hv_nmos w=4u l=50u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xwire_iin iin 0 cparasitic c=5f
 
 * die temperature as a node, for U_T

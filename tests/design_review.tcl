@@ -1,12 +1,14 @@
-# block testbenches that cover design-review findings O1, O2 and B3
+# block testbenches that cover design-review findings O1, O2, B3 and C5
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 # bench, corner, temperatures, figure, comparison, bound
 set checks {}
-foreach corner {tt ff} {
-    foreach margin {m1 m4 tail vx od vx_coarse0} {
-        lappend checks divider $corner {} ${margin}_margin_ut >= 0
+foreach corner {tt ss ff} {
+    foreach coarse {3 2 1 0} {
+        foreach margin {m1 m4 tail vx od} {
+            lappend checks divider $corner {} ${margin}_c${coarse}_margin_ut >= 0
+        }
     }
 }
 foreach corner {tt ss ff} {
@@ -28,15 +30,15 @@ foreach {bench corner at figure comparison bound} $checks {
         if {[catch {exec {*}$command 2>@1} output]} {
             puts "$bench at $corner $at did not run:\n$output"
         }
-        # the summary line reads "BENCH CORNER...: name=value, name=value"
-        foreach line [split $output "\n"] {
-            if {[regexp "^$bench $corner\[^:\]*: (.*)$" $line -> list]} {
-                foreach pair [split $list ,] {
-                    if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
-                        dict set figures $name $value
-                    }
+        # the summary line is cut short, so the figures come from the run's own log
+        foreach log [glob -nocomplain build/signoff/liarra.sim.$bench/spec/$bench/*/run.log] {
+            set channel [open $log r]
+            foreach line [split [read $channel] "\n"] {
+                if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value]} {
+                    dict set figures $name $value
                 }
             }
+            close $channel
         }
         puts "$bench $corner $at: $figures"
         dict set runs $key $figures

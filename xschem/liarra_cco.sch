@@ -11,33 +11,33 @@ C {devices/iopin.sym} -400 -580 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 -540 0 0 {name=p5 lab=VSS}
 T {input mirror} -420 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -360 -300 0 0 {name=MNIN
-l=10u
-w=2u
+l=50u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} -340 -330 2 0 {name=l1 sig_type=std_logic lab=IIN}
 C {devices/lab_pin.sym} -340 -270 2 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -380 -300 0 0 {name=l3 sig_type=std_logic lab=IIN}
 C {devices/lab_pin.sym} -340 -300 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {input diode, 2/10: weak inversion up to 20 nA} -420 -260 0 0 0.2 0.2 {layer=4}
+T {input diode, 4/50: 200 um2 because its error reaches the whole ring} -420 -260 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -300 0 0 {name=MNPB
-l=10u
-w=2u
+l=12.5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} -180 -330 2 0 {name=l5 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} -180 -270 2 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -220 -300 0 0 {name=l7 sig_type=std_logic lab=IIN}
 C {devices/lab_pin.sym} -180 -300 2 0 {name=l8 sig_type=std_logic lab=VSS}
-T {2/10 copy into the pmos bias} -260 -260 0 0 0.2 0.2 {layer=4}
+T {4/12.5 copy into the pmos bias, 4 times the diode} -260 -260 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -420 0 0 {name=MPPB
 l=10u
 w=2u
@@ -224,19 +224,19 @@ C {devices/lab_pin.sym} 380 -200 0 0 {name=l59 sig_type=std_logic lab=n5}
 C {devices/lab_pin.sym} 420 -200 2 0 {name=l60 sig_type=std_logic lab=VSS}
 T {1/1 switch: long for leakage} 340 -160 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -80 0 0 {name=MNS1
-l=10u
-w=2u
+l=12.5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 420 -110 2 0 {name=l61 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 420 -50 2 0 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l63 sig_type=std_logic lab=IIN}
 C {devices/lab_pin.sym} 420 -80 2 0 {name=l64 sig_type=std_logic lab=VSS}
-T {2/10, matches MNIN} 340 -40 0 0 0.2 0.2 {layer=4}
+T {4/12.5, 4 times MNIN} 340 -40 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 520 60 0 0 {name=CR1
 model=cap_cmim
 w=2u
@@ -294,19 +294,19 @@ C {devices/lab_pin.sym} 820 -320 0 0 {name=l79 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 860 -320 2 0 {name=l80 sig_type=std_logic lab=VSS}
 T {1/1, as MNW1} 780 -280 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 -200 0 0 {name=MNS2
-l=10u
-w=2u
+l=12.5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 860 -230 2 0 {name=l81 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 860 -170 2 0 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l83 sig_type=std_logic lab=IIN}
 C {devices/lab_pin.sym} 860 -200 2 0 {name=l84 sig_type=std_logic lab=VSS}
-T {2/10, matches MNIN} 780 -160 0 0 0.2 0.2 {layer=4}
+T {4/12.5, 4 times MNIN} 780 -160 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 960 60 0 0 {name=CR2
 model=cap_cmim
 w=2u
@@ -363,19 +363,19 @@ C {devices/lab_pin.sym} 1260 -320 0 0 {name=l99 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1300 -320 2 0 {name=l100 sig_type=std_logic lab=VSS}
 T {1/1, as MNW1} 1220 -280 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -200 0 0 {name=MNS3
-l=10u
-w=2u
+l=12.5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 1300 -230 2 0 {name=l101 sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 1300 -170 2 0 {name=l102 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 -200 0 0 {name=l103 sig_type=std_logic lab=IIN}
 C {devices/lab_pin.sym} 1300 -200 2 0 {name=l104 sig_type=std_logic lab=VSS}
-T {2/10, matches MNIN} 1220 -160 0 0 0.2 0.2 {layer=4}
+T {4/12.5, 4 times MNIN} 1220 -160 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 1400 60 0 0 {name=CR3
 model=cap_cmim
 w=2u
@@ -432,19 +432,19 @@ C {devices/lab_pin.sym} 1700 -320 0 0 {name=l119 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 1740 -320 2 0 {name=l120 sig_type=std_logic lab=VSS}
 T {1/1, as MNW1} 1660 -280 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -200 0 0 {name=MNS4
-l=10u
-w=2u
+l=12.5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 1740 -230 2 0 {name=l121 sig_type=std_logic lab=ns4}
 C {devices/lab_pin.sym} 1740 -170 2 0 {name=l122 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 -200 0 0 {name=l123 sig_type=std_logic lab=IIN}
 C {devices/lab_pin.sym} 1740 -200 2 0 {name=l124 sig_type=std_logic lab=VSS}
-T {2/10, matches MNIN} 1660 -160 0 0 0.2 0.2 {layer=4}
+T {4/12.5, 4 times MNIN} 1660 -160 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 1840 60 0 0 {name=CR4
 model=cap_cmim
 w=2u
@@ -501,19 +501,19 @@ C {devices/lab_pin.sym} 2140 -320 0 0 {name=l139 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 2180 -320 2 0 {name=l140 sig_type=std_logic lab=VSS}
 T {1/1, as MNW1} 2100 -280 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2160 -200 0 0 {name=MNS5
-l=10u
-w=2u
+l=12.5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 2180 -230 2 0 {name=l141 sig_type=std_logic lab=ns5}
 C {devices/lab_pin.sym} 2180 -170 2 0 {name=l142 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2140 -200 0 0 {name=l143 sig_type=std_logic lab=IIN}
 C {devices/lab_pin.sym} 2180 -200 2 0 {name=l144 sig_type=std_logic lab=VSS}
-T {2/10, matches MNIN} 2100 -160 0 0 0.2 0.2 {layer=4}
+T {4/12.5, 4 times MNIN} 2100 -160 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 2280 60 0 0 {name=CR5
 model=cap_cmim
 w=2u

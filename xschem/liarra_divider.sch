@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 2620 350 0 0 {name=l47 sig_type=std_logic lab=C}
 N 2620 300 2640 300 {lab=VSS}
 C {devices/lab_pin.sym} 2640 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {M2C: 300x M3C for 300x its current, same V_GS at 27 C} 2690 260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MT1 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MT1 w=20u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 570 20 550 {lab=ITAIL}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l49 sig_type=std_logic lab=ITAIL}
 N -20 600 -40 600 {lab=ITAIL}
@@ -139,8 +139,8 @@ N 20 630 20 650 {lab=VSS}
 C {devices/lab_pin.sym} 20 650 0 0 {name=l51 sig_type=std_logic lab=VSS}
 N 20 600 40 600 {lab=VSS}
 C {devices/lab_pin.sym} 40 600 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {MT1, MT2: 1:1 weak-inversion tail mirror, 100 um2 each} 90 560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MT2 w=10u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {MT1, MT2: 1:1 weak-inversion tail mirror, 400 um2 each for 1% of rate each} 90 560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MT2 w=20u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 540 570 540 550 {lab=X}
 C {devices/lab_pin.sym} 540 550 0 0 {name=l53 sig_type=std_logic lab=X}
 N 500 600 480 600 {lab=ITAIL}
@@ -149,7 +149,7 @@ N 540 630 540 650 {lab=VSS}
 C {devices/lab_pin.sym} 540 650 0 0 {name=l55 sig_type=std_logic lab=VSS}
 N 540 600 560 600 {lab=VSS}
 C {devices/lab_pin.sym} 560 600 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MP1 w=2u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MP1 w=8u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1060 570 1060 550 {lab=VDD}
 C {devices/lab_pin.sym} 1060 550 0 0 {name=l57 sig_type=std_logic lab=VDD}
 N 1020 600 1000 600 {lab=OD}
@@ -158,8 +158,8 @@ N 1060 630 1060 650 {lab=OD}
 C {devices/lab_pin.sym} 1060 650 0 0 {name=l59 sig_type=std_logic lab=OD}
 N 1060 600 1080 600 {lab=VDD}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {MP1: hv pMOS so the diode keeps V_SD >= 4 U_T at 85 C ff (100 pA)} 1130 560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 600 0 0 {name=MP2 w=74u l=10u ng=37 m=1 model=sg13_hv_pmos spiceprefix=X as=14.36p ad=14.36p ps=90.36u pd=90.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {MP1: hv pMOS so the diode keeps V_SD >= 4 U_T at 85 C ff, 80 um2 for 1.1% of rate} 1130 560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 600 0 0 {name=MP2 w=72u l=10u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=14.88p ad=14.88p ps=83.72u pd=83.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1580 570 1580 550 {lab=VDD}
 C {devices/lab_pin.sym} 1580 550 0 0 {name=l61 sig_type=std_logic lab=VDD}
 N 1540 600 1520 600 {lab=OD}
@@ -168,7 +168,7 @@ N 1580 630 1580 650 {lab=IOUT}
 C {devices/lab_pin.sym} 1580 650 0 0 {name=l63 sig_type=std_logic lab=IOUT}
 N 1580 600 1600 600 {lab=VDD}
 C {devices/lab_pin.sym} 1600 600 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {MP2: 37 fingers of MP1, gain 37 for IOUT near 2 nA at 27 C tt} 1650 560 0 0 0.25 0.25 {}
+T {MP2: 9 fingers of MP1, gain 9; the CCO input mirror gives the other 4} 1650 560 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 2080 600 0 0 {name=CID1 model=cparasitic C=10f spiceprefix=X}
 N 2080 570 2080 550 {lab=ID1}
 C {devices/lab_pin.sym} 2080 550 0 0 {name=l65 sig_type=std_logic lab=ID1}
