@@ -47,3 +47,8 @@ CLKOUT driving the logic's flip-flops directly
 ----------------------------------------------
 
 With the standard-cell logic on CLKOUT, the whole circuit stopped with "timestep too small" on the CCO's bias node vbnb or on en after 32 to 81 µs, with either solver and any largest step tried (idd testbench and a one-minute deck with 20 flip-flops on CLKOUT, schematic, tt). CLKOUT rose in 35 ns and once crossed mid-rail five times within 40 ps, a risk of double clocking. The Yosys netlist has no clock buffer, so the bench's 20 ns clk_sys edge reaches all 255 clock pins and sets about 1.3 µA of the logic's 1.59 µA. A clock buffer for clk_cco and clk_sys, and a fix of the CCO's convergence, are the next steps. This stays open.
+
+Rate spread from small reference mirrors
+----------------------------------------
+
+The first cut's rate spread was 10.0% of the mean over 28 of 30 samples at ss, 1.08 V, 27 °C (rate testbench, schematic), against a target of 6%. The mismatch testbench, which perturbs each device's current factor by 1% at the operating point and weights the kit's σ(V_T) by the device's gm/I_D, gave 10.6% for the same circuit. The largest shares came from single 2/10 µm hv nMOS units: the ladder's IREF diodes and sinks (6.5% together, because a relative error of the ladder current reaches the rate about four times), the tail source MTS (4.1%), the ring's input diode (4.9%) and the divider's output diode MP1 (2.3%). The ladder units are now 2/100 µm, whose 200 µm² and moderate inversion (gm/I_D of 12.8 /V against 23) hold each at 0.6% of its current. The tail mirrors grew to 400 µm² (MT1, MT2) and 200 µm² (MPT, MPO). The output mirror's gain fell from 37 to 9 with MP1 at 80 µm², and the ring's input mirror carries the other factor of 4 from a 4/50 µm diode, so the capacitance on the output node did not grow. The mismatch testbench now predicts 4.7% at ss, 1.08 V, 27 °C.
