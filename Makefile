@@ -28,6 +28,7 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 include logic/logic.mk
+include layout/layout.mk
 
 # commands of the datasheet
 typ: build
@@ -45,8 +46,8 @@ mc: netlists
 	@tclsh tcl/arguments.tcl CORNER=$(CORNER) $(if $(VDD),VDD=$(VDD))
 	$(SIM) rate --corner $(CORNER) --at temp=27 $(if $(VDD),--at vdd=$(VDD)) --samples 30
 
-core dose:
-	@echo "make $@: not built yet; the drawn core and the model are listed in signoff/pending" >&2; exit 1
+dose:
+	@echo "make dose: not built yet; the model is listed in signoff/pending" >&2; exit 1
 
 logic:
 	@echo "make logic: the logic bench and the flow are not built yet; they are listed in signoff/pending" >&2; exit 1

@@ -169,40 +169,3 @@ C {devices/lab_pin.sym} 1580 650 0 0 {name=l63 sig_type=std_logic lab=IOUT}
 N 1580 600 1600 600 {lab=VDD}
 C {devices/lab_pin.sym} 1600 600 0 0 {name=l64 sig_type=std_logic lab=VDD}
 T {MP2: 37 fingers of MP1, gain 37 for IOUT near 2 nA at 27 C tt} 1650 560 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 600 0 0 {name=CID1 model=cparasitic C=10f spiceprefix=X}
-N 2080 570 2080 550 {lab=ID1}
-C {devices/lab_pin.sym} 2080 550 0 0 {name=l65 sig_type=std_logic lab=ID1}
-N 2080 630 2080 650 {lab=VSS}
-C {devices/lab_pin.sym} 2080 650 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {wire loads, estimated until the core is drawn} 2150 560 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 600 0 0 {name=CID2 model=cparasitic C=10f spiceprefix=X}
-N 2600 570 2600 550 {lab=ID2}
-C {devices/lab_pin.sym} 2600 550 0 0 {name=l67 sig_type=std_logic lab=ID2}
-N 2600 630 2600 650 {lab=VSS}
-C {devices/lab_pin.sym} 2600 650 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CX model=cparasitic C=20f spiceprefix=X}
-N 0 870 0 850 {lab=X}
-C {devices/lab_pin.sym} 0 850 0 0 {name=l69 sig_type=std_logic lab=X}
-N 0 930 0 950 {lab=VSS}
-C {devices/lab_pin.sym} 0 950 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {X and C run along the M2 array} 70 860 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 520 900 0 0 {name=CC model=cparasitic C=10f spiceprefix=X}
-N 520 870 520 850 {lab=C}
-C {devices/lab_pin.sym} 520 850 0 0 {name=l71 sig_type=std_logic lab=C}
-N 520 930 520 950 {lab=VSS}
-C {devices/lab_pin.sym} 520 950 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 900 0 0 {name=CM3D model=cparasitic C=5f spiceprefix=X}
-N 1040 870 1040 850 {lab=M3D}
-C {devices/lab_pin.sym} 1040 850 0 0 {name=l73 sig_type=std_logic lab=M3D}
-N 1040 930 1040 950 {lab=VSS}
-C {devices/lab_pin.sym} 1040 950 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1560 900 0 0 {name=COD model=cparasitic C=10f spiceprefix=X}
-N 1560 870 1560 850 {lab=OD}
-C {devices/lab_pin.sym} 1560 850 0 0 {name=l75 sig_type=std_logic lab=OD}
-N 1560 930 1560 950 {lab=VSS}
-C {devices/lab_pin.sym} 1560 950 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2080 900 0 0 {name=CITAIL model=cparasitic C=5f spiceprefix=X}
-N 2080 870 2080 850 {lab=ITAIL}
-C {devices/lab_pin.sym} 2080 850 0 0 {name=l77 sig_type=std_logic lab=ITAIL}
-N 2080 930 2080 950 {lab=VSS}
-C {devices/lab_pin.sym} 2080 950 0 0 {name=l78 sig_type=std_logic lab=VSS}
