@@ -4,6 +4,9 @@ CORE_GDS := build/layout/liarra_core.gds
 
 .PHONY: core core-gds core-drc core-picture
 
+# the models configuration simulates the extracted core
+build: core-gds
+
 core: core-drc netlists
 	signoff run signoff/liarra_core.toml
 

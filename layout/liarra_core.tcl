@@ -1,5 +1,3 @@
-# liarra_core drawn in Magic: run from build/layout with the kit's magicrc
-
 # sizes: finger width (um), length (um), fingers
 array set size {
     MS  {7.8 1.3 2}
@@ -99,17 +97,20 @@ proc spread {a count_a b count_b} {
     return $list
 }
 
-# tokens split into rows of near-equal length, mirror-symmetric
-proc fold {tokens rows} {
-    set count [llength $tokens]
+# count split into parts of near-equal size, mirror-symmetric
+proc shares {count parts} {
     set bounds {}
-    for {set r 0} {$r <= $rows} {incr r} {
-        set near [expr {min($r, $rows - $r)}]
-        set cut [expr {int(floor($near * $count / double($rows) + 0.5))}]
-        lappend bounds [expr {2 * $r <= $rows ? $cut : $count - $cut}]
+    for {set r 0} {$r <= $parts} {incr r} {
+        set cut [expr {int(floor(min($r, $parts - $r) * $count / double($parts) + 0.5))}]
+        lappend bounds [expr {2 * $r <= $parts ? $cut : $count - $cut}]
     }
-    lmap start [lrange $bounds 0 end-1] end [lrange $bounds 1 end] {
-        concat {*}[lrange $tokens $start [expr {$end - 1}]]
+    lmap low [lrange $bounds 0 end-1] high [lrange $bounds 1 end] {expr {$high - $low}}
+}
+
+# rows of fingers with b spread among a in each row
+proc interleave {a count_a b count_b rows} {
+    lmap share_a [shares $count_a $rows] share_b [shares $count_b $rows] {
+        concat {*}[spread $a $share_a $b $share_b]
     }
 }
 
@@ -300,11 +301,8 @@ drc off
 set x0 [expr {$left + 2.0}]
 
 # divider loop: M3 pairs spread among M2 pairs over four rows, sharing X
-set m2 [lindex $size(M2) 2]
-set m3 [lindex $size(M3) 2]
-set loop [spread {M2 M2} [expr {$m2 / 2}] {M3 M3} [expr {$m3 / 2}]]
 set rows {}
-foreach fingers [fold $loop 4] {
+foreach fingers [interleave {M2 M2} [expr {[lindex $size(M2) 2] / 2}] {M3 M3} [expr {[lindex $size(M3) 2] / 2}] 4] {
     lappend rows [list [list $x0 [plan $fingers VSS]]]
 }
 
@@ -336,8 +334,7 @@ set y [block nmos 0 $rows]
 
 # output mirror
 set rows {}
-set mirror [spread MP2 [lindex $size(MP2) 2] MP1 [lindex $size(MP1) 2]]
-foreach fingers [fold $mirror 3] {
+foreach fingers [interleave MP2 [lindex $size(MP2) 2] MP1 [lindex $size(MP1) 2] 5] {
     lappend rows [list [list $x0 [plan $fingers VDD]]]
 }
 set y [block pmos [expr {$y + 3.0}] $rows]
