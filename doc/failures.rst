@@ -47,3 +47,8 @@ CLKOUT driving the logic's flip-flops directly
 ----------------------------------------------
 
 With the standard-cell logic on CLKOUT, the whole circuit stopped with "timestep too small" on the CCO's bias node vbnb or on en after 32 to 81 µs, with either solver and any largest step tried (idd testbench and a one-minute deck with 20 flip-flops on CLKOUT, schematic, tt). CLKOUT rose in 35 ns and once crossed mid-rail five times within 40 ps, a risk of double clocking. The Yosys netlist has no clock buffer, so the bench's 20 ns clk_sys edge reaches all 255 clock pins and sets about 1.3 µA of the logic's 1.59 µA. A clock buffer for clk_cco and clk_sys, and a fix of the CCO's convergence, are the next steps. This stays open.
+
+Dummies on a signal net
+-----------------------
+
+The first drawn core ended each run of shared diffusion in a dummy finger whose gate was on the off rail and whose source and drain shared the outer strip of the last device. Such a dummy is a transistor on a signal net, and LVS of liarra_core counted 28 hv nMOS against 14 in the schematic, with extra source and drain terminals on ITAIL, IOUT and VDD (signoff extract, first layout). Every dummy now sits on its own diffusion with gate, source and drain on VSS or VDD, which LVS drops as shorted. The layout fault of the core plants such a dummy again.

@@ -8,7 +8,7 @@ CORE_GDS := build/layout/liarra_core.gds
 build: core-gds
 
 core: core-drc netlists
-	signoff run signoff/liarra_core.toml
+	signoff run -j 2 signoff/liarra_core.toml
 
 core-gds: $(CORE_GDS)
 

@@ -67,7 +67,9 @@ The test command that CI runs is `make check`. It builds every netlist and the l
 | `make mc CORNER=ss VDD=1.08` | rate spread at 27 °C over 30 fixed-seed mismatch samples |
 | `make test` | tests of the measurement code, Icarus logic tests, design-review block testbenches |
 | `make signoff` | `signoff run` on the whole configuration, then the pending list |
-| `make core`, `make dose`, `make logic` | not built yet; each stops with a message |
+| `make core` | draws liarra_core, runs the kit's KLayout DRC on it, then `signoff run` on `signoff/liarra_core.toml` |
+| `make core-picture` | redraws `doc/liarra_core_layout.png` from the core's GDS |
+| `make dose`, `make logic` | not built yet; each stops with a message |
 
 CORNER is one of tt, ss and ff. CODE is a fine code from 0 to 15. VDD and TEMP must be numbers. A rate point below 0 °C runs 12 ms instead of 3 ms, because the CCO is slow there.
 
@@ -97,6 +99,7 @@ The logic samples its Gray counter through a two-flop synchroniser on every clk_
 | `spice/` | liarra_core and liarra_analog, hand-written |
 | `rtl/` | liarra_logic and the wrapper for ngspice's d_cosim |
 | `logic/` | Yosys script onto sg13g2_stdcell, the Verilator build, make rules |
+| `layout/` | Magic script of liarra_core, its make rules, the layout picture script |
 | `benches/` | ngspice testbenches and the Tcl command testbenches |
 | `tcl/` | Arrhenius fit, trim search, waveform readers, error figures |
 | `tests/` | tests of the Tcl code, logic tests, block testbench checks |
