@@ -4,8 +4,14 @@ CORE_GDS := build/layout/liarra_core.gds
 
 .PHONY: core core-gds core-drc core-picture
 
-# the models configuration simulates the extracted core
-build: core-gds
+CORE_FINGERS := build/extracted/liarra_core_fingers.spice
+
+# the models configuration simulates the extracted core, its fingers merged
+build: $(CORE_FINGERS)
+
+$(CORE_FINGERS): $(CORE_GDS) $(NETLISTS) layout/merge_fingers.tcl
+	signoff extract signoff/liarra_core.toml liarra_core
+	tclsh layout/merge_fingers.tcl build/extracted/liarra_core.spice $@
 
 core: core-drc netlists
 	signoff run -j 2 signoff/liarra_core.toml

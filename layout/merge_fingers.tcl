@@ -1,0 +1,63 @@
+# Magic gives every finger its own transistor, which makes a chain transient
+# about five times slower. Fingers in parallel become one device with ng
+# fingers here, and shorted dummies are dropped.
+
+proc value {text} {
+    set scale {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    foreach {suffix factor} $scale {
+        if {[regexp -nocase "^(\[-+0-9.eE\]+)$suffix\$" $text - number]} {
+            return [expr {$number * $factor}]
+        }
+    }
+    if {![string is double -strict $text]} {error "not a number: $text"}
+    return $text
+}
+
+lassign $argv source target
+set channel [open $source r]
+set lines [split [read $channel] "\n"]
+close $channel
+
+set out {}
+set groups [dict create]
+foreach line $lines {
+    if {![regexp {^X\S*\s} $line]} {
+        if {[string match .ends* $line]} {
+            set index 0
+            dict for {key group} $groups {
+                lassign $key drain gate source bulk model l w
+                dict with group {
+                    lappend out [format "XF%d %s %s %s %s %s w=%.6g l=%.6g ng=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g pre_layout=0" \
+                        [incr index] $drain $gate $source $bulk $model [expr {$w * $count}] $l $count $ad $as $pd $ps]
+                }
+            }
+            set groups [dict create]
+        }
+        lappend out $line
+        continue
+    }
+    set words [regexp -all -inline {\S+} $line]
+    lassign [lrange $words 1 5] drain gate source bulk model
+    if {$drain eq $gate && $gate eq $source} continue
+    set size [dict create]
+    foreach pair [lrange $words 6 end] {
+        lassign [split $pair =] name number
+        dict set size $name $number
+    }
+    if {[string compare $drain $source] > 0} {
+        lassign [list $source $drain] drain source
+        dict with size {lassign [list $as $ad $ps $pd] ad as pd ps}
+    }
+    set key [list $drain $gate $source $bulk $model [value [dict get $size l]] [value [dict get $size w]]]
+    if {![dict exists $groups $key]} {
+        dict set groups $key [dict create count 0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
+    }
+    dict with groups $key {
+        incr count
+        foreach name {ad as pd ps} {set $name [expr {[set $name] + [value [dict get $size $name]]}]}
+    }
+}
+
+set channel [open $target w]
+puts -nonewline $channel [join $out "\n"]
+close $channel
