@@ -41,6 +41,6 @@ core_ea ss  0.1700 eV                  0
 core_ea ff  0.1789 eV                  14
 ==========  =========================  ==========
 
-The models configuration simulates the extracted core through ``build/extracted/liarra_core_fingers.spice``, which ``make build`` writes from Magic's netlist with ``layout/merge_fingers.tcl``. Magic gives each of the 616 fingers its own transistor, and a chain transient with that netlist ran about 5.5 times slower than with the schematic (79 s against 14 s of CPU for 0.3 ms of the rate deck at tt, by hand). The script joins fingers in parallel into one device with ``ng`` fingers and summed junction areas, and keeps every wiring capacitor, which leaves 18 transistors. With it the rate testbench at tt, code 6, tstop = 2 ms gave 29.335 kHz in 82 s of CPU, against 29.504 kHz on the schematic in 82 s (``signoff sim`` of the rate testbench, 2026-12-22).
+The models configuration simulates the extracted core through ``build/extracted/liarra_core_fingers.spice``, which ``make build`` writes from Magic's netlist with ``layout/merge_fingers.tcl``. Magic's netlist has 616 transistors, one for each finger and dummy, and a chain transient with that netlist ran about 5.5 times slower than with the schematic (79 s against 14 s of CPU for 0.3 ms of the rate deck at tt, by hand). The script joins fingers in parallel into one device with ``ng`` fingers and summed junction areas, and keeps every wiring capacitor, which leaves 18 transistors. With it the rate testbench at tt, code 6, tstop = 2 ms gave 29.335 kHz in 82 s of CPU, against 29.504 kHz on the schematic in 82 s (``signoff sim`` of the rate testbench, 2026-12-22).
 
 The schematic's estimated wire loads (cparasitic) were removed from liarra_core and liarra_divider once the core was drawn, because LVS accepts no ideal element. The extracted netlist carries the wiring capacitance in their place.
