@@ -52,3 +52,8 @@ Rate spread from small reference mirrors
 ----------------------------------------
 
 The first cut's rate spread was 10.0% of the mean over 28 of 30 samples at ss, 1.08 V, 27 °C (rate testbench, schematic), against a target of 6%. The mismatch testbench, which perturbs each device's current factor by 1% at the operating point and weights the kit's σ(V_T) by the device's gm/I_D, gave 10.6% for the same circuit. The largest shares came from single 2/10 µm hv nMOS units: the ladder's IREF diodes and sinks (6.5% together, because a relative error of the ladder current reaches the rate about four times), the tail source MTS (4.1%), the ring's input diode (4.9%) and the divider's output diode MP1 (2.3%). The ladder units are now 2/100 µm, whose 200 µm² and moderate inversion (gm/I_D of 12.8 /V against 23) hold each at 0.6% of its current. The tail mirrors grew to 400 µm² (MT1, MT2) and 200 µm² (MPT, MPO). The output mirror's gain fell from 37 to 9 with MP1 at 80 µm², and the ring's input mirror carries the other factor of 4 from a 4/50 µm diode, so the capacitance on the output node did not grow. The mismatch testbench now predicts 4.7% at ss, 1.08 V, 27 °C.
+
+Dummies on a signal net
+-----------------------
+
+The first drawn core ended each run of shared diffusion in a dummy finger whose gate was on the off rail and whose source and drain shared the outer strip of the last device. Such a dummy is a transistor on a signal net, and LVS of liarra_core counted 28 hv nMOS against 14 in the schematic, with extra source and drain terminals on ITAIL, IOUT and VDD (signoff extract, first layout). Every dummy now sits on its own diffusion with gate, source and drain on VSS or VDD, which LVS drops as shorted. The layout fault of the core plants such a dummy again.

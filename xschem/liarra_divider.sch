@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 2620 350 0 0 {name=l47 sig_type=std_logic lab=C}
 N 2620 300 2640 300 {lab=VSS}
 C {devices/lab_pin.sym} 2640 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {M2C: 300x M3C for 300x its current, same V_GS at 27 C} 2690 260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MT1 w=20u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MT1 w=20u l=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 570 20 550 {lab=ITAIL}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l49 sig_type=std_logic lab=ITAIL}
 N -20 600 -40 600 {lab=ITAIL}
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 20 650 0 0 {name=l51 sig_type=std_logic lab=VSS}
 N 20 600 40 600 {lab=VSS}
 C {devices/lab_pin.sym} 40 600 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {MT1, MT2: 1:1 weak-inversion tail mirror, 400 um2 each for 1% of rate each} 90 560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MT2 w=20u l=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=6.8p ps=40.68u pd=40.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MT2 w=20u l=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8p ad=3.8p ps=41.36u pd=20.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 540 570 540 550 {lab=X}
 C {devices/lab_pin.sym} 540 550 0 0 {name=l53 sig_type=std_logic lab=X}
 N 500 600 480 600 {lab=ITAIL}
@@ -149,7 +149,7 @@ N 540 630 540 650 {lab=VSS}
 C {devices/lab_pin.sym} 540 650 0 0 {name=l55 sig_type=std_logic lab=VSS}
 N 540 600 560 600 {lab=VSS}
 C {devices/lab_pin.sym} 560 600 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MP1 w=8u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MP1 w=8u l=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1060 570 1060 550 {lab=VDD}
 C {devices/lab_pin.sym} 1060 550 0 0 {name=l57 sig_type=std_logic lab=VDD}
 N 1020 600 1000 600 {lab=OD}
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 1060 650 0 0 {name=l59 sig_type=std_logic lab=OD}
 N 1060 600 1080 600 {lab=VDD}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l60 sig_type=std_logic lab=VDD}
 T {MP1: hv pMOS so the diode keeps V_SD >= 4 U_T at 85 C ff, 80 um2 for 1.1% of rate} 1130 560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 600 0 0 {name=MP2 w=72u l=10u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=14.88p ad=14.88p ps=83.72u pd=83.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 600 0 0 {name=MP2 w=72u l=10u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X as=14.88p ad=13.68p ps=87.44u pd=78.84u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1580 570 1580 550 {lab=VDD}
 C {devices/lab_pin.sym} 1580 550 0 0 {name=l61 sig_type=std_logic lab=VDD}
 N 1540 600 1520 600 {lab=OD}
@@ -168,41 +168,4 @@ N 1580 630 1580 650 {lab=IOUT}
 C {devices/lab_pin.sym} 1580 650 0 0 {name=l63 sig_type=std_logic lab=IOUT}
 N 1580 600 1600 600 {lab=VDD}
 C {devices/lab_pin.sym} 1600 600 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {MP2: 9 fingers of MP1, gain 9; the CCO input mirror gives the other 4} 1650 560 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2080 600 0 0 {name=CID1 model=cparasitic C=10f spiceprefix=X}
-N 2080 570 2080 550 {lab=ID1}
-C {devices/lab_pin.sym} 2080 550 0 0 {name=l65 sig_type=std_logic lab=ID1}
-N 2080 630 2080 650 {lab=VSS}
-C {devices/lab_pin.sym} 2080 650 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {wire loads, estimated until the core is drawn} 2150 560 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 600 0 0 {name=CID2 model=cparasitic C=10f spiceprefix=X}
-N 2600 570 2600 550 {lab=ID2}
-C {devices/lab_pin.sym} 2600 550 0 0 {name=l67 sig_type=std_logic lab=ID2}
-N 2600 630 2600 650 {lab=VSS}
-C {devices/lab_pin.sym} 2600 650 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CX model=cparasitic C=20f spiceprefix=X}
-N 0 870 0 850 {lab=X}
-C {devices/lab_pin.sym} 0 850 0 0 {name=l69 sig_type=std_logic lab=X}
-N 0 930 0 950 {lab=VSS}
-C {devices/lab_pin.sym} 0 950 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {X and C run along the M2 array} 70 860 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 520 900 0 0 {name=CC model=cparasitic C=10f spiceprefix=X}
-N 520 870 520 850 {lab=C}
-C {devices/lab_pin.sym} 520 850 0 0 {name=l71 sig_type=std_logic lab=C}
-N 520 930 520 950 {lab=VSS}
-C {devices/lab_pin.sym} 520 950 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 900 0 0 {name=CM3D model=cparasitic C=5f spiceprefix=X}
-N 1040 870 1040 850 {lab=M3D}
-C {devices/lab_pin.sym} 1040 850 0 0 {name=l73 sig_type=std_logic lab=M3D}
-N 1040 930 1040 950 {lab=VSS}
-C {devices/lab_pin.sym} 1040 950 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1560 900 0 0 {name=COD model=cparasitic C=10f spiceprefix=X}
-N 1560 870 1560 850 {lab=OD}
-C {devices/lab_pin.sym} 1560 850 0 0 {name=l75 sig_type=std_logic lab=OD}
-N 1560 930 1560 950 {lab=VSS}
-C {devices/lab_pin.sym} 1560 950 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2080 900 0 0 {name=CITAIL model=cparasitic C=5f spiceprefix=X}
-N 2080 870 2080 850 {lab=ITAIL}
-C {devices/lab_pin.sym} 2080 850 0 0 {name=l77 sig_type=std_logic lab=ITAIL}
-N 2080 930 2080 950 {lab=VSS}
-C {devices/lab_pin.sym} 2080 950 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {MP2: 18 fingers as MP1 has 2, gain 9; the CCO input mirror gives the other 4} 1650 560 0 0 0.25 0.25 {}
