@@ -15,7 +15,7 @@ MS1, MS2                   one row A B B A, in an n-well with its own n-tap ring
 M2, M3                     four rows with X as the common source, M3's finger pairs spread evenly in each row (5, 4, 4 and 5 pairs)
 M1A to M1D, M4A to M4D     two rows of four cells, M1A M4A M4B M1B above M4C M1C M1D M4D, so both stacks share one centroid
 MT1, MT2                   one row A B, beside M3C and M2C
-MP1, MP2                   five rows of MP2, MP1 in the middle of the middle row
+MP1, MP2                   rows of MP2's fingers, MP1's two fingers in the middle of the middle row
 =========================  ==========================================================================================
 
 Every run of shared diffusion ends in a dummy finger on its own diffusion, with gate, source and drain on VSS (nMOS) or VDD (pMOS), so LVS drops it. The nMOS lie in one p-tap ring with a rung between each pair of rows, which keeps every device within about 10 µm of a tap. The hv pMOS of the output mirror and the lv pMOS of the sensor pair have separate n-wells, each inside its own n-tap ring.
@@ -28,17 +28,17 @@ The array ``size`` at the top of the script holds the finger width, length and n
 Figures
 -------
 
-Figures of ``make core`` on the extracted layout, 2026-12-22, with the trim at 1.2 V.
+Figures of ``make core`` on the extracted layout, with the trim at 1.2 V (signoff run of signoff/liarra_core.toml, 2026-12-22, after the mirrors were resized for the rate's mismatch).
 
 ==========  =========================  ==========
 Figure      Value                      Fine code
 ==========  =========================  ==========
-area        177.5 µm × 204.7 µm
+area        240.6 µm × 215.9 µm
 DRC         0 errors (kit deck, KLayout)
 LVS         match
-core_ea tt  0.1722 eV                  6
-core_ea ss  0.1700 eV                  0
-core_ea ff  0.1789 eV                  14
+core_ea tt  0.1784 eV                  7
+core_ea ss  0.1704 eV                  0
+core_ea ff  0.1772 eV                  14
 ==========  =========================  ==========
 
 The models configuration simulates the extracted core through ``build/extracted/liarra_core_fingers.spice``, which ``make build`` writes from Magic's netlist with ``layout/merge_fingers.tcl``. Magic's netlist has 616 transistors, one for each finger and dummy, and a chain transient with that netlist ran about 5.5 times slower than with the schematic (79 s against 14 s of CPU for 0.3 ms of the rate deck at tt, by hand). The script joins fingers in parallel into one device with ``ng`` fingers and summed junction areas, and keeps every wiring capacitor, which leaves 18 transistors. With it the rate testbench at tt, code 6, tstop = 2 ms gave 29.335 kHz in 82 s of CPU, against 29.504 kHz on the schematic in 82 s (``signoff sim`` of the rate testbench, 2026-12-22).
