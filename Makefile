@@ -61,8 +61,12 @@ unit:
 review: netlists
 	tclsh tests/design_review.tcl
 
+# both configurations run, whatever the first one's verdict
 signoff: build
-	signoff run $(CONFIG)
-	@echo "signoff/pending:"; cat signoff/pending
+	@status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/liarra_core.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 check: build test signoff
