@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 CORNER ?= tt
 
-.PHONY: all build netlists typ rate arrhenius mc test unit review signoff check core dose logic
+.PHONY: all build netlists typ interval rate arrhenius mc test unit review signoff check core dose logic
 
 all: build
 
@@ -32,6 +32,11 @@ include logic/logic.mk
 # commands of the datasheet
 typ: build
 	$(SIM) whole --corner tt | tee build/typ.txt | grep -E '^whole|freq_khz|acc_word'
+
+# the product's 40 ms interval, up to 2 hours at 85 C; not part of CI
+interval: build
+	@tclsh tcl/arguments.tcl CORNER=$(CORNER) TEMP=$(or $(TEMP),27)
+	$(SIM) interval --corner $(CORNER) --at temp=$(or $(TEMP),27) | tee build/interval.txt | grep -E '^interval|count|freq_khz|acc_word|repeated'
 
 rate: netlists
 	@tclsh tcl/arguments.tcl CORNER=$(CORNER) $(if $(CODE),CODE=$(CODE)) $(if $(VDD),VDD=$(VDD)) $(if $(TEMP),TEMP=$(TEMP))

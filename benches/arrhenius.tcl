@@ -24,3 +24,4 @@ puts "fine_code = $code"
 puts [format "ea_ev = %.5f" [dict get $trimmed ea_ev]]
 puts [format "ea_untrimmed_ev = %.5f" [dict get $untrimmed ea_ev]]
 puts [format "departure_pct = %.3f" [dict get $trimmed departure_pct]]
+puts "repeated_runs = $::liarra::chain::repeated"

@@ -16,3 +16,4 @@ foreach interval [::liarra::chain::intervals modes $env(SIGNOFF_TEMP) $env(SIGNO
 }
 puts "count_error = [::liarra::worst_max $count_errors]"
 puts "word_error = [::liarra::worst_max $word_errors]"
+puts "repeated_runs = $::liarra::chain::repeated"

@@ -5,10 +5,19 @@ source [file join $root tcl chain.tcl]
 set coarse 3
 set code [::liarra::chain::trimmed_code $coarse]
 
-set interval [lindex [::liarra::chain::intervals whole $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD) $code $coarse {4}] 0]
+# an interval in clk_sys cycles may be given, as make interval gives 1311
+if {[llength $argv]} {
+    set cycles [lindex $argv 0]
+} else {
+    set cycles [::liarra::chain::interval_cycles $env(SIGNOFF_TEMP)]
+}
+puts "interval of $cycles clk_sys cycles"
+
+set interval [lindex [::liarra::chain::intervals whole $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD) $code $coarse {4} $cycles] 0]
 puts "interval: $interval"
 puts "count = [dict get $interval count]"
 puts "count_error = [dict get $interval count_error]"
 puts "word_error = [dict get $interval word_error]"
 puts [format "freq_khz = %.4f" [dict get $interval freq_khz]]
 puts "acc_word = [dict get $interval acc_after]"
+puts "repeated_runs = $::liarra::chain::repeated"

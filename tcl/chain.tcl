@@ -2,6 +2,7 @@ namespace eval ::liarra::chain {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable temps {-40 0 27 85}
     variable frequencies [dict create]
+    variable repeated 0
 }
 
 # the signoff header with this run's temperature and supply
@@ -51,9 +52,10 @@ proc ::liarra::chain::run {name text} {
     return $output
 }
 
-# ngspice can stop with a collapsing time step where a ring edge meets a
-# breakpoint; the run is made once more with a quarter of the largest step
+# ngspice can stop with a collapsing time step at the onset of a fast edge;
+# the run is made once more with a quarter of the largest step, and counted
 proc ::liarra::chain::retry_small_steps {name text} {
+    variable repeated
     if {[catch {run $name $text} problem]} {
         if {![string match "*imestep too small*" $problem]} {
             error $problem
@@ -63,6 +65,7 @@ proc ::liarra::chain::retry_small_steps {name text} {
         set channel [open [file join $::env(SIGNOFF_DIR) retries.log] a]
         puts $channel "$name: $problem"
         close $channel
+        incr repeated
         puts "$name repeated with a quarter of the largest time step, see retries.log"
         run $name [quarter_step $text]
     }
@@ -164,19 +167,45 @@ namespace eval ::liarra::chain {
     variable sys_period [expr {1.0 / 32768}]
 }
 
-proc ::liarra::chain::pwl {points} {
-    set text "pwl("
-    foreach {time value} $points {
-        append text [format " %.9g %.6g" $time $value]
+# the product's 40 ms interval below 0 C, where the count row is judged, and
+# about 200 counts above, which keeps a warm run within its time limit
+proc ::liarra::chain::interval_cycles {temp} {
+    if {$temp < 0} {
+        return 1311
     }
-    append text " )"
+    expr {int(ceil(200.0 / [expected_hz $temp] / $::liarra::chain::sys_period))}
+}
+
+proc ::liarra::chain::change {changes_name time args} {
+    upvar 1 $changes_name changes
+    set key [format %.12g $time]
+    if {[dict exists $changes $key]} {
+        set args [dict merge [dict get $changes $key] $args]
+    }
+    dict set changes $key $args
+}
+
+# the bench's digital pins as d_source states, one line for each change
+proc ::liarra::chain::stimulus {path changes} {
+    set times [lsort -real -unique [dict keys $changes]]
+    set state [dict create]
+    set channel [open $path w]
+    puts $channel "* time clk_sys rst_n tick nsel1 nsel0 coarse1 coarse0"
+    foreach time $times {
+        set state [dict merge $state [dict get $changes $time]]
+        set line [format %.9e $time]
+        foreach pin {clk_sys rst_n tick nsel1 nsel0 coarse1 coarse0} {
+            append line " [dict get $state $pin]s"
+        }
+        puts $channel $line
+    }
+    close $channel
 }
 
 # an interval is a whole number of clk_sys cycles; 1311 is the product's 40 ms
 proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycles 1311} {largest 1e-6}} {
     variable root
     variable sys_period
-    set edge 20e-9
 
     # ticks in the low half of clk_sys, an interval of whole cycles apart
     set release [expr {2.25 * $sys_period}]
@@ -186,30 +215,30 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycl
     }
     set stop [expr {[lindex $ticks end] + 72 * $sys_period}]
 
-    set reset [pwl [list 0 0 $release 0 [expr {$release + $edge}] $vdd]]
-    set tick_points {0 0}
+    # the pins reach the logic as digital states, so they set no analog breakpoints
+    set changes [dict create]
+    change changes 0 clk_sys 0 rst_n 0 tick 0 nsel1 0 nsel0 0 \
+        coarse1 [expr {($coarse >> 1) & 1}] coarse0 [expr {$coarse & 1}]
+    for {set cycle 0} {$cycle * $sys_period < $stop} {incr cycle} {
+        change changes [expr {$cycle * $sys_period}] clk_sys 1
+        change changes [expr {($cycle + 0.5) * $sys_period}] clk_sys 0
+    }
+    change changes $release rst_n 1
     foreach tick $ticks {
-        lappend tick_points $tick 0 [expr {$tick + $edge}] $vdd \
-            [expr {$tick + 4 * $sys_period}] $vdd [expr {$tick + 4 * $sys_period + $edge}] 0
+        change changes $tick tick 1
+        change changes [expr {$tick + 4 * $sys_period}] tick 0
     }
 
     # nsel holds from just after one tick to just after the next
-    set nsel_points {}
-    foreach bit {0 1} {
-        set points [list 0 0]
-        foreach power $powers tick [lrange $ticks 0 end-1] {
-            set level [expr {(([dict get {1 1 2 2 4 3} $power] >> $bit) & 1) * $vdd}]
-            set change [expr {$tick + 10 * $sys_period}]
-            lappend points $change [lindex $points end] [expr {$change + $edge}] $level
-        }
-        lappend nsel_points [pwl $points]
+    foreach power $powers tick [lrange $ticks 0 end-1] {
+        set select [dict get {1 1 2 2 4 3} $power]
+        change changes [expr {$tick + 10 * $sys_period}] \
+            nsel1 [expr {($select >> 1) & 1}] nsel0 [expr {$select & 1}]
     }
+    stimulus [file join $::env(SIGNOFF_DIR) $name.stim] $changes
 
-    set coarse1 [expr {(($coarse >> 1) & 1) * $vdd}]
-    set coarse0 [expr {($coarse & 1) * $vdd}]
     set low [expr {0.3 * $vdd}]
     set high [expr {0.7 * $vdd}]
-    set threshold [expr {0.5 * $vdd}]
 
     # d_cosim lists a vector from its top bit down
     set outputs {overrun saturated}
@@ -217,34 +246,17 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycl
     for {set bit 71} {$bit >= 0} {incr bit -1} { lappend outputs acc$bit }
 
     set body [string map [list @root $root @stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
-        @period $sys_period @vdd $vdd @edge $edge @reset $reset @tick [pwl $tick_points] \
-        @nsel0 [lindex $nsel_points 0] @nsel1 [lindex $nsel_points 1] @coarse1 $coarse1 @coarse0 $coarse0 \
-        @largest $largest @threshold $threshold @outputs [join $outputs] @stop $stop @name $name] {
+        @threshold [expr {0.5 * $vdd}] @largest $largest @outputs [join $outputs] @stop $stop @name $name] {
 .include @stdcells
 .model liarra_logic_model d_cosim simulation="@root/build/logic/liarra_logic_cosim.so"
-.model bench_adc adc_bridge in_low=@threshold in_high=@threshold
+.model bench_pins d_source input_file="@name.stim"
+.model clock_adc adc_bridge in_low=@threshold in_high=@threshold
 
 * the logic's first gate loads CLKOUT
 xclock_gate clk_cco clkout vdd 0 sg13g2_buf_1
 
-* bench clocks and pins through a source resistance
-vclk_sys clk_sys_source 0 pulse(0 @vdd 0 @edge @edge {@period / 2 - @edge} @period)
-rclk_sys clk_sys_source clk_sys 1k
-vreset reset_source 0 @reset
-rreset reset_source rst_n 10k
-vtick tick_source 0 @tick
-rtick tick_source tick 10k
-vnsel0 nsel0_source 0 @nsel0
-rnsel0 nsel0_source nsel0 10k
-vnsel1 nsel1_source 0 @nsel1
-rnsel1 nsel1_source nsel1 10k
-vcoarse1_logic coarse1_logic_source 0 @coarse1
-rcoarse1_logic coarse1_logic_source coarse1_logic 10k
-vcoarse0_logic coarse0_logic_source 0 @coarse0
-rcoarse0_logic coarse0_logic_source coarse0_logic 10k
-
-abridge [coarse1_logic coarse0_logic nsel1 nsel0 rst_n tick clk_sys clk_cco]
-+ [d_coarse1 d_coarse0 d_nsel1 d_nsel0 d_rst_n d_tick d_clk_sys d_clk_cco] bench_adc
+apins [d_clk_sys d_rst_n d_tick d_nsel1 d_nsel0 d_coarse1 d_coarse0] bench_pins
+abridge [clk_cco] [d_clk_cco] clock_adc
 alogic [d_coarse1 d_coarse0 d_nsel1 d_nsel0 d_rst_n d_tick d_clk_sys d_clk_cco] [@outputs] liarra_logic_model
 
 .control

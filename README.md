@@ -61,10 +61,11 @@ The test command that CI runs is `make check`. It builds every netlist and the l
 
 | Command | What it runs |
 |---|---|
-| `make typ` | whole circuit at the typical corner after the trim, one interval at n = 4 |
+| `make typ` | whole circuit at the typical corner after the trim, one interval of about 200 counts at n = 4 |
 | `make rate CORNER=ss VDD=1.08 TEMP=-40 CODE=7` | one rate point of the analog chain |
 | `make arrhenius CODE=7` | activation-energy fit over -40, 0, 27 and 85 °C; without CODE the trim picks the code |
 | `make mc CORNER=ss VDD=1.08` | rate spread at 27 °C over 30 fixed-seed mismatch samples |
+| `make interval CORNER=tt TEMP=27` | whole circuit over the product's 40 ms interval at one temperature, outside CI (up to two hours at 85 °C) |
 | `make test` | tests of the measurement code, Icarus logic tests, design-review block testbenches |
 | `make signoff` | `signoff run` on the whole configuration, then the pending list |
 | `make core`, `make dose`, `make logic` | not built yet; each stops with a message |
