@@ -7,8 +7,7 @@ set code [::liarra::chain::trimmed_code $coarse]
 
 set count_errors {}
 set word_errors {}
-# intervals of 2.2 ms (72 cycles) hold each burst and keep the run within its
-# limit; a largest step of 0.25 us keeps the step from collapsing at 3.8 ms
+# intervals of 2.2 ms (72 cycles) hold each burst and keep the run within its limit
 foreach interval [::liarra::chain::intervals modes $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD) $code $coarse {1 2 4} 72 0.25e-6] {
     puts "interval: $interval"
     lappend count_errors [dict get $interval count_error]

@@ -13,7 +13,7 @@ xanalog iref coarse1 coarse0 fine3 fine2 fine1 fine0 en clkout vdd 0 liarra_anal
 xclock_gate clk_cco clkout vdd 0 sg13g2_buf_1
 
 * a cold run needs a longer tstop, as make rate gives it; a largest step of
-* 0.25 us keeps the time step from collapsing at a ring edge
+* 1 us would read the rate about 0.1% low
 .tran 0.1u {tstop} 0 0.25u
 
 .control

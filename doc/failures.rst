@@ -31,12 +31,41 @@ ngspice's Verilator shim for d_cosim compiles no port wider than 32 bits, so a w
 Transient of the chain stopped by a collapsing time step
 --------------------------------------------------------
 
-The analog chain's transient stopped with "timestep too small" (reported on node en or on the divider's output diode) after 0.1 to 4 ms, whatever the tolerances (rate, arrhenius and modes testbenches, schematic, tt). Three changes were made. Every simulation runs with trtol = 1 beside method = gear, reltol = 1e-4, abstol = 1e-15 and gmin = 1e-15. EN carries its estimated wire load of 10 fF in liarra_analog. A chain transient that still stops is run once more with a quarter of its largest time step, and the rate testbench uses a largest step of 0.25 µs. The stop is not cured at its root, and some runs still end this way, so the rows that depend on them stay in the pending list.
+Chain transients stopped with "timestep too small" on the pins en and fine3, on the bias lines of the CCO (vbnb, vbp, IIN) or on the divider's output od. Every stop that was traced began at the onset of a fast edge. The buffer's first stage b1 was crossing mid-rail, the next stages were about to turn over within nanoseconds, and the step before had been the largest step of 0.25 µs (rate testbench, ss, 1.08 V, 27 °C, mismatch samples 4 and 14, schematic). Newton failed at that step, and it failed again at every shorter step down to 1e-11 of the largest step, also with 100 iterations allowed. ngspice starts each shorter step from the last iterate of the failed one, because the PSP devices (OSDI) get no predicted start, so the node that it names is only the first one in its list that was still moving. The pins and tolerances are not the cause. A stress deck with 20 flip-flops on CLKOUT stopped in 4 of 4 mismatch samples at tt as it stood, in 4 of 4 with the pins driven by ideal sources, in 3 of 3 with abstol = 1e-12, in 3 of 4 with KLU and in 4 of 4 without the buffer's keeper.
+
+The step must already be short when the fast edge begins. With trtol = 0.2 the truncation error of the accelerating first stage shortens the step before the later stages switch. A chain transient then takes about a third more time points and a fifth more CPU time.
+
+.. list-table:: Stops over a set of runs (schematic, plain decks, one run a sample)
+   :header-rows: 1
+
+   * - Change
+     - Testbench
+     - Stops
+   * - none (trtol = 1, largest step 0.25 µs)
+     - rate, ss, 27 °C, samples 1 to 30
+     - 2 of 30 (samples 4 and 14)
+   * - largest step 1 µs
+     - rate, ss, 27 °C, samples 1 to 10
+     - 2 of 10
+   * - largest step 1 µs, keeper of the buffer removed
+     - rate, ss, 27 °C, samples 1 to 10
+     - 1 of 10
+   * - none
+     - stress deck, tt, samples 1 to 4
+     - 4 of 4
+   * - trtol = 0.2
+     - stress deck, tt, samples 1 and 2
+     - 0 of 2
+   * - trtol = 0.2
+     - rate, ss, 27 °C, samples 1 to 30
+     - 0 of 30
+
+Every simulation now runs with trtol = 0.2 beside method = gear, reltol = 1e-4, abstol = 1e-15 and gmin = 1e-15. Over the 30 samples the rate moved by at most 0.014% against trtol = 1, and its spread was 9.97% (sigma over mean). The count of 30 is no proof that no run stops, and the corner runs of arrhenius, whole, modes and startup have not all been repeated with trtol = 0.2. A chain transient in a command testbench that still stops is therefore run once more with a quarter of its largest step, and each testbench prints the number of such runs as repeated_runs. The cause stays open until those runs show none.
 
 Run time of the interval testbenches
 ------------------------------------
 
-The analog chain costs about 0.5 s of CPU a CCO period on the schematic, with d_cosim and the bridges about three times more than the chain alone. One 40 ms interval at 27 °C tt (about 560 periods with the early CCO cut) ran 30 minutes without finishing, and 3600 periods at 85 °C ff cannot finish within signoff's 30-minute limit. The modes testbench therefore runs its three intervals at n = 1, 2 and 4 over 2.2 ms each (72 clk_sys cycles), which holds every burst, with a largest time step of 0.25 µs. The whole testbench keeps the product's 40 ms interval, and its rows stay pending until the chain simulates faster.
+The whole circuit with d_cosim costs about 1.6 s of CPU a CCO period, about 400 time points a period at tt, 27 °C (whole deck at code 7 with a 10-cycle interval, schematic, 160.7 s for 3.75 ms). The product's 40 ms interval is about 1,100 periods at 27 °C and 3,500 at 85 °C, beyond the 30-minute limit of the whole testbench. The whole testbench therefore runs the 40 ms interval (1311 clk_sys cycles) only below 0 °C, where interval_counts is judged, and an interval of about 200 counts above (219 cycles at 27 °C, 74 at 85 °C). ``make interval`` runs the 40 ms interval at one corner and temperature outside CI. The bench's clk_sys, tick, rst_n, nsel and COARSE reach the logic as digital states from a d_source file, which removed 7% of the time points and 2% of the CPU time (157.0 s for the same deck). The modes testbench keeps three intervals of 72 cycles.
 
 Standard-cell logic in ngspice
 ------------------------------
