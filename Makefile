@@ -31,7 +31,7 @@ include logic/logic.mk
 
 # commands of the datasheet
 typ: build
-	$(SIM) whole --corner tt | tee build/typ.txt | grep -E '^whole|freq_khz|acc_word'
+	$(SIM) whole --corner tt --at temp=27 | tee build/typ.txt | grep -E '^whole|freq_khz|acc_word'
 
 # the product's 40 ms interval, up to 2 hours at 85 C; not part of CI
 interval: build
