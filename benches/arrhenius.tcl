@@ -28,3 +28,4 @@ puts [format "ea_target_ev = %.5f" $target]
 puts [format "ea_error_pct = %.3f" [expr {100.0 * ([dict get $trimmed ea_ev] / $target - 1)}]]
 puts [format "ea_untrimmed_ev = %.5f" [dict get $untrimmed ea_ev]]
 puts [format "departure_pct = %.3f" [dict get $trimmed departure_pct]]
+puts "repeated_runs = $::liarra::chain::repeated"
