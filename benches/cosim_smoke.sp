@@ -14,7 +14,7 @@ vtick tick_src 0 pwl(0 0 200u 0 200.05u {vdd} 300u {vdd} 300.05u 0
 + 1.5m 0 1.50005m {vdd} 1.6m {vdd} 1.60005m 0
 + 2.4m 0 2.40005m {vdd} 2.5m {vdd} 2.50005m 0)
 vrst_n rst_src 0 pwl(0 0 100u 0 100.05u {vdd})
-vnsel1 nsel1_src 0 pwl(0 0 1.8m 0 1.80005m {vdd})
+vnsel1 nsel1_src 0 pwl(0 0 1.4m 0 1.40005m {vdd})
 vnsel0 nsel0_src 0 {vdd}
 vcoarse1 coarse1_src 0 {vdd}
 vcoarse0 coarse0_src 0 {vdd}
@@ -45,9 +45,10 @@ apins [coarse1 coarse0 nsel1 nsel0 rst_n tick clk_sys clk_cco]
 
 alogic [d_coarse1 d_coarse0 d_nsel1 d_nsel0 d_rst_n d_tick d_clk_sys d_clk_cco]
 + [
-+ d_overrun d_saturated d_count15 d_count14 d_count13 d_count12 d_count11 d_count10
++ d_coarse_out1 d_coarse_out0 d_overrun d_saturated d_count15 d_count14 d_count13 d_count12 d_count11 d_count10
 + d_count9 d_count8 d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1
-+ d_count0 d_acc71 d_acc70 d_acc69 d_acc68 d_acc67 d_acc66 d_acc65 d_acc64 d_acc63
++ d_count0 d_acc75 d_acc74 d_acc73 d_acc72
++ d_acc71 d_acc70 d_acc69 d_acc68 d_acc67 d_acc66 d_acc65 d_acc64 d_acc63
 + d_acc62 d_acc61 d_acc60 d_acc59 d_acc58 d_acc57 d_acc56 d_acc55 d_acc54 d_acc53 d_acc52
 + d_acc51 d_acc50 d_acc49 d_acc48 d_acc47 d_acc46 d_acc45 d_acc44 d_acc43 d_acc42 d_acc41
 + d_acc40 d_acc39 d_acc38 d_acc37 d_acc36 d_acc35 d_acc34 d_acc33 d_acc32 d_acc31 d_acc30
@@ -59,9 +60,10 @@ alogic [d_coarse1 d_coarse0 d_nsel1 d_nsel0 d_rst_n d_tick d_clk_sys d_clk_cco]
 
 * outputs read back as voltages
 aread [
-+ d_overrun d_saturated d_count15 d_count14 d_count13 d_count12 d_count11 d_count10
++ d_coarse_out1 d_coarse_out0 d_overrun d_saturated d_count15 d_count14 d_count13 d_count12 d_count11 d_count10
 + d_count9 d_count8 d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1
-+ d_count0 d_acc71 d_acc70 d_acc69 d_acc68 d_acc67 d_acc66 d_acc65 d_acc64 d_acc63
++ d_count0 d_acc75 d_acc74 d_acc73 d_acc72
++ d_acc71 d_acc70 d_acc69 d_acc68 d_acc67 d_acc66 d_acc65 d_acc64 d_acc63
 + d_acc62 d_acc61 d_acc60 d_acc59 d_acc58 d_acc57 d_acc56 d_acc55 d_acc54 d_acc53 d_acc52
 + d_acc51 d_acc50 d_acc49 d_acc48 d_acc47 d_acc46 d_acc45 d_acc44 d_acc43 d_acc42 d_acc41
 + d_acc40 d_acc39 d_acc38 d_acc37 d_acc36 d_acc35 d_acc34 d_acc33 d_acc32 d_acc31 d_acc30
@@ -69,9 +71,10 @@ aread [
 + d_acc18 d_acc17 d_acc16 d_acc15 d_acc14 d_acc13 d_acc12 d_acc11 d_acc10 d_acc9 d_acc8
 + d_acc7 d_acc6 d_acc5 d_acc4 d_acc3 d_acc2 d_acc1 d_acc0
 + ] [
-+ a_overrun a_saturated a_count15 a_count14 a_count13 a_count12 a_count11 a_count10
++ a_coarse_out1 a_coarse_out0 a_overrun a_saturated a_count15 a_count14 a_count13 a_count12 a_count11 a_count10
 + a_count9 a_count8 a_count7 a_count6 a_count5 a_count4 a_count3 a_count2 a_count1
-+ a_count0 a_acc71 a_acc70 a_acc69 a_acc68 a_acc67 a_acc66 a_acc65 a_acc64 a_acc63
++ a_count0 a_acc75 a_acc74 a_acc73 a_acc72
++ a_acc71 a_acc70 a_acc69 a_acc68 a_acc67 a_acc66 a_acc65 a_acc64 a_acc63
 + a_acc62 a_acc61 a_acc60 a_acc59 a_acc58 a_acc57 a_acc56 a_acc55 a_acc54 a_acc53 a_acc52
 + a_acc51 a_acc50 a_acc49 a_acc48 a_acc47 a_acc46 a_acc45 a_acc44 a_acc43 a_acc42 a_acc41
 + a_acc40 a_acc39 a_acc38 a_acc37 a_acc36 a_acc35 a_acc34 a_acc33 a_acc32 a_acc31 a_acc30
@@ -90,9 +93,10 @@ set noaskquit
 run
 
 eprvcd
-+ d_clk_sys d_tick d_rst_n d_overrun d_saturated d_count15 d_count14 d_count13 d_count12
++ d_clk_sys d_tick d_rst_n d_coarse_out1 d_coarse_out0 d_overrun d_saturated d_count15 d_count14 d_count13 d_count12
 + d_count11 d_count10 d_count9 d_count8 d_count7 d_count6 d_count5 d_count4 d_count3
-+ d_count2 d_count1 d_count0 d_acc71 d_acc70 d_acc69 d_acc68 d_acc67 d_acc66 d_acc65
++ d_count2 d_count1 d_count0 d_acc75 d_acc74 d_acc73 d_acc72
++ d_acc71 d_acc70 d_acc69 d_acc68 d_acc67 d_acc66 d_acc65
 + d_acc64 d_acc63 d_acc62 d_acc61 d_acc60 d_acc59 d_acc58 d_acc57 d_acc56 d_acc55 d_acc54
 + d_acc53 d_acc52 d_acc51 d_acc50 d_acc49 d_acc48 d_acc47 d_acc46 d_acc45 d_acc44 d_acc43
 + d_acc42 d_acc41 d_acc40 d_acc39 d_acc38 d_acc37 d_acc36 d_acc35 d_acc34 d_acc33 d_acc32
@@ -123,7 +127,7 @@ foreach at 1.8m 4.2m
     let i = i + 1
   end
   let i = 0
-  while i < 72
+  while i < 76
     let bit = v(a_acc$&i)
     let acc = acc + 2^i * (bit[index] gt vdd / 2)
     let i = i + 1

@@ -9,7 +9,10 @@ liarra_logic standard-cell netlist smoke test, tt, 1.2 V, 27 C
 .param tsys = {1 / 32768}
 
 * rst_n is low at the operating point, so every flip-flop starts cleared
-vdd vdd 0 {vdd}
+* The supply node is not called vdd, because ngspice puts the value of the
+* parameter vdd in place of a node of that name past the 100th node of an
+* instance line.
+vlogic logic_supply 0 {vdd}
 
 * bench sources, 1 kohm and 5 ns edges
 vclk_cco cco_src 0 pulse(0 {vdd} 5u 5n 5n 16.65u 33.3u)
@@ -31,34 +34,19 @@ rcoarse1 coarse1_src coarse1 1k
 rcoarse0 coarse0_src coarse0 1k
 
 * standard-cell logic, each output loaded with 10 fF
-xlogic
-+ clk_cco clk_sys tick rst_n nsel1 nsel0 coarse1 coarse0 acc71 acc70 acc69 acc68 acc67
-+ acc66 acc65 acc64 acc63 acc62 acc61 acc60 acc59 acc58 acc57 acc56 acc55 acc54 acc53
-+ acc52 acc51 acc50 acc49 acc48 acc47 acc46 acc45 acc44 acc43 acc42 acc41 acc40 acc39
-+ acc38 acc37 acc36 acc35 acc34 acc33 acc32 acc31 acc30 acc29 acc28 acc27 acc26 acc25
-+ acc24 acc23 acc22 acc21 acc20 acc19 acc18 acc17 acc16 acc15 acc14 acc13 acc12 acc11
-+ acc10 acc9 acc8 acc7 acc6 acc5 acc4 acc3 acc2 acc1 acc0 count15 count14 count13 count12
-+ count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
-+ saturated overrun vdd 0
-+ liarra_logic_cells
-cl_overrun overrun 0 10f
-cl_saturated saturated 0 10f
-cl_count15 count15 0 10f
-cl_count14 count14 0 10f
-cl_count13 count13 0 10f
-cl_count12 count12 0 10f
-cl_count11 count11 0 10f
-cl_count10 count10 0 10f
-cl_count9 count9 0 10f
-cl_count8 count8 0 10f
-cl_count7 count7 0 10f
-cl_count6 count6 0 10f
-cl_count5 count5 0 10f
-cl_count4 count4 0 10f
-cl_count3 count3 0 10f
-cl_count2 count2 0 10f
-cl_count1 count1 0 10f
-cl_count0 count0 0 10f
+xlogic clk_cco clk_sys tick rst_n nsel1 nsel0 coarse1 coarse0 acc75 acc74 acc73 acc72
++ acc71 acc70 acc69 acc68 acc67 acc66 acc65 acc64 acc63 acc62 acc61 acc60 acc59 acc58
++ acc57 acc56 acc55 acc54 acc53 acc52 acc51 acc50 acc49 acc48 acc47 acc46 acc45 acc44
++ acc43 acc42 acc41 acc40 acc39 acc38 acc37 acc36 acc35 acc34 acc33 acc32 acc31 acc30
++ acc29 acc28 acc27 acc26 acc25 acc24 acc23 acc22 acc21 acc20 acc19 acc18 acc17 acc16
++ acc15 acc14 acc13 acc12 acc11 acc10 acc9 acc8 acc7 acc6 acc5 acc4 acc3 acc2 acc1 acc0
++ count15 count14 count13 count12 count11 count10 count9 count8 count7 count6 count5
++ count4 count3 count2 count1 count0 saturated overrun coarse_out1 coarse_out0
++ logic_supply 0 liarra_logic_cells
+cl_acc75 acc75 0 10f
+cl_acc74 acc74 0 10f
+cl_acc73 acc73 0 10f
+cl_acc72 acc72 0 10f
 cl_acc71 acc71 0 10f
 cl_acc70 acc70 0 10f
 cl_acc69 acc69 0 10f
@@ -131,16 +119,36 @@ cl_acc3 acc3 0 10f
 cl_acc2 acc2 0 10f
 cl_acc1 acc1 0 10f
 cl_acc0 acc0 0 10f
+cl_count15 count15 0 10f
+cl_count14 count14 0 10f
+cl_count13 count13 0 10f
+cl_count12 count12 0 10f
+cl_count11 count11 0 10f
+cl_count10 count10 0 10f
+cl_count9 count9 0 10f
+cl_count8 count8 0 10f
+cl_count7 count7 0 10f
+cl_count6 count6 0 10f
+cl_count5 count5 0 10f
+cl_count4 count4 0 10f
+cl_count3 count3 0 10f
+cl_count2 count2 0 10f
+cl_count1 count1 0 10f
+cl_count0 count0 0 10f
+cl_saturated saturated 0 10f
+cl_overrun overrun 0 10f
+cl_coarse_out1 coarse_out1 0 10f
+cl_coarse_out0 coarse_out0 0 10f
 
 .csparam threshold = {vdd / 2}
-.save i(vdd)
-+ overrun saturated count15 count14 count13 count12 count11 count10 count9 count8 count7
-+ count6 count5 count4 count3 count2 count1 count0 acc71 acc70 acc69 acc68 acc67 acc66
-+ acc65 acc64 acc63 acc62 acc61 acc60 acc59 acc58 acc57 acc56 acc55 acc54 acc53 acc52
-+ acc51 acc50 acc49 acc48 acc47 acc46 acc45 acc44 acc43 acc42 acc41 acc40 acc39 acc38
-+ acc37 acc36 acc35 acc34 acc33 acc32 acc31 acc30 acc29 acc28 acc27 acc26 acc25 acc24
-+ acc23 acc22 acc21 acc20 acc19 acc18 acc17 acc16 acc15 acc14 acc13 acc12 acc11 acc10
-+ acc9 acc8 acc7 acc6 acc5 acc4 acc3 acc2 acc1 acc0
+.save i(vlogic) acc75 acc74 acc73 acc72 acc71 acc70 acc69 acc68 acc67 acc66 acc65 acc64
++ acc63 acc62 acc61 acc60 acc59 acc58 acc57 acc56 acc55 acc54 acc53 acc52 acc51 acc50
++ acc49 acc48 acc47 acc46 acc45 acc44 acc43 acc42 acc41 acc40 acc39 acc38 acc37 acc36
++ acc35 acc34 acc33 acc32 acc31 acc30 acc29 acc28 acc27 acc26 acc25 acc24 acc23 acc22
++ acc21 acc20 acc19 acc18 acc17 acc16 acc15 acc14 acc13 acc12 acc11 acc10 acc9 acc8 acc7
++ acc6 acc5 acc4 acc3 acc2 acc1 acc0 count15 count14 count13 count12 count11 count10
++ count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 saturated overrun
++ coarse_out1 coarse_out0
 .options method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15 klu
 .tran 200n 76u
 
@@ -153,8 +161,8 @@ run
 
 * supply current over two clk_sys cycles, and with both clocks low
 set numdgt=6
-meas tran idd_cycles avg i(vdd) from=14.5u to=75.5u
-meas tran idd_static avg i(vdd) from=63u to=71u
+meas tran idd_cycles avg i(vlogic) from=14.5u to=75.5u
+meas tran idd_static avg i(vlogic) from=63u to=71u
 let idd_ua = -idd_cycles * 1e6
 let idd_static_na = -idd_static * 1e9
 print idd_ua idd_static_na
@@ -169,7 +177,7 @@ while i < 16
   let i = i + 1
 end
 let i = 0
-while i < 72
+while i < 76
   let bit = v(acc$&i)
   let outputs_high = outputs_high + (bit[last] gt threshold)
   let i = i + 1

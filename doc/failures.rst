@@ -26,7 +26,7 @@ The plan asks for I_D2 of at least 100 times its node's leakage everywhere. The 
 Verilator ports wider than 32 bits
 ----------------------------------
 
-ngspice's Verilator shim for d_cosim compiles no port wider than 32 bits, so a wrapper with one 90-bit output vector failed to build. The wrapper now has three 30-bit output words, which d_cosim still lists as one vector from the top bit down.
+ngspice's Verilator shim for d_cosim compiles no port wider than 32 bits, so a wrapper with one 90-bit output vector failed to build. The wrapper now has three output words of at most 32 bits, which d_cosim still lists as one vector from the top bit down.
 
 Transient of the chain stopped by a collapsing time step
 --------------------------------------------------------

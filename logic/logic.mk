@@ -17,7 +17,7 @@ build/logic/liarra_logic_cosim.so: rtl/liarra_logic_cosim.sv $(LOGIC_RTL)
 	@test -f build/logic/.so || { tail -20 build/logic/vlnggen.log; exit 1; }
 	mv build/logic/.so $@
 
-build/logic/liarra_logic.spice: $(LOGIC_RTL) logic/synth.ys logic/stdcell_spice.tcl logic/check_pins.tcl
+build/logic/liarra_logic.spice: $(LOGIC_RTL) logic/synth.ys logic/stdcell_spice.tcl logic/clock_tree.tcl logic/check_pins.tcl
 	@mkdir -p build/logic
 	ln -sfn $(LOGIC_STDCELL) build/logic/stdcell
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s logic/synth.ys

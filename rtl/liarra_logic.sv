@@ -7,7 +7,8 @@ module liarra_logic (
   input  logic        rst_n,
   input  logic [1:0]  nsel,
   input  logic [1:0]  coarse,
-  output logic [71:0] acc,
+  output logic [1:0]  coarse_out,
+  output logic [75:0] acc,
   output logic [15:0] count,
   output logic        saturated,
   output logic        overrun
@@ -75,7 +76,7 @@ module liarra_logic (
   assign tick_edge  = tick_sync[1] & ~tick_sync[2];
   assign over_range = |difference[17:16];
   assign count_next = over_range ? 16'hffff : difference[15:0];
-  assign scaled     = count_next >> (2'd3 - coarse);
+  assign scaled     = count_next >> (2'd3 - coarse_out);
 
   // serial power, square then square again
   logic [1:0]  state;
@@ -86,14 +87,15 @@ module liarra_logic (
   logic [32:0] partial;
   logic [31:0] square;
   logic [63:0] step;
-  logic [72:0] total;
+  logic [76:0] total;
   logic [17:0] baseline;
   logic        opened;
+  logic [1:0]  nsel_run;
 
   assign difference = sample - baseline;
   assign partial    = {1'b0, product[63:32]} + (product[0] ? {1'b0, multiplicand} : 33'd0);
   assign square     = {partial[16:0], product[31:17]};
-  assign total      = {1'b0, acc} + {9'd0, step};
+  assign total      = {1'b0, acc} + {13'd0, step};
 
   assign step = squarings == 2'd2 ? product :
                 squarings == 2'd1 ? {32'd0, product[47:16]} : {32'd0, multiplicand};
@@ -107,6 +109,8 @@ module liarra_logic (
       product      <= '0;
       baseline     <= '0;
       opened       <= 1'b0;
+      nsel_run     <= '0;
+      coarse_out   <= '0;
       count        <= '0;
       acc          <= '0;
       saturated    <= 1'b0;
@@ -117,7 +121,16 @@ module liarra_logic (
         overrun <= 1'b1;
 
       case (state)
-        IDLE:
+        IDLE: begin
+          // A tick sets n and the ladder's coarse setting for the interval
+          // it opens, while the closed count is shifted and raised with the
+          // setting it ran with. Until the first tick the ladder follows
+          // COARSE, so it settles before the first interval.
+          if (tick_edge || !opened) begin
+            nsel_run   <= nsel;
+            coarse_out <= coarse;
+          end
+
           if (tick_edge) begin
             baseline <= sample;
             opened   <= 1'b1;
@@ -127,13 +140,14 @@ module liarra_logic (
               multiplicand <= {16'd0, scaled};
               product      <= {48'd0, scaled};
               bits         <= 5'd15;
-              case (nsel)
+              case (nsel_run)
                 2'd2: begin squarings <= 2'd1; state <= FIRST; end
                 2'd3: begin squarings <= 2'd2; state <= FIRST; end
                 default: begin squarings <= 2'd0; state <= ADD; end
               endcase
             end
           end
+        end
 
         FIRST, SECOND: begin
           product <= {partial, product[31:1]};
@@ -151,7 +165,7 @@ module liarra_logic (
         end
 
         ADD: begin
-          acc   <= total[72] ? {72{1'b1}} : total[71:0];
+          acc   <= total[76] ? {76{1'b1}} : total[75:0];
           state <= IDLE;
         end
       endcase

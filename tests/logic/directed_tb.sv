@@ -3,7 +3,7 @@
 module directed_tb;
 
   localparam int HALF_SYS = 15260;
-  localparam logic [71:0] FULL = {72{1'b1}};
+  localparam logic [75:0] FULL = {76{1'b1}};
 
   logic        clk_cco = 1'b0;
   logic        clk_sys = 1'b0;
@@ -11,13 +11,14 @@ module directed_tb;
   logic        rst_n = 1'b1;
   logic [1:0]  nsel = 2'd1;
   logic [1:0]  coarse = 2'd3;
-  logic [71:0] acc;
+  logic [1:0]  coarse_out;
+  logic [75:0] acc;
   logic [15:0] count;
   logic        saturated;
   logic        overrun;
 
   liarra_logic dut (
-    .clk_cco, .clk_sys, .tick, .rst_n, .nsel, .coarse,
+    .clk_cco, .clk_sys, .tick, .rst_n, .nsel, .coarse, .coarse_out,
     .acc, .count, .saturated, .overrun
   );
 
@@ -58,11 +59,13 @@ module directed_tb;
   int          baseline_edge;
   logic        opened;
   logic [15:0] count_model;
-  logic [72:0] acc_model;
+  logic [76:0] acc_model;
+  logic [1:0]  nsel_model;
+  logic [1:0]  coarse_model;
   logic        saturated_model;
   logic        overrun_model;
 
-  task automatic check(input string what, input logic [71:0] got, input logic [71:0] want);
+  task automatic check(input string what, input logic [75:0] got, input logic [75:0] want);
     checks++;
     if (got !== want) begin
       failures++;
@@ -89,6 +92,7 @@ module directed_tb;
     check("acc after reset", acc, 0);
     check("saturated after reset", saturated, 0);
     check("overrun after reset", overrun, 0);
+    check("coarse_out follows coarse before the first tick", coarse_out, coarse);
   endtask
 
   function automatic longint unsigned step_of(input logic [15:0] value, input logic [1:0] mode,
@@ -104,19 +108,21 @@ module directed_tb;
 
   // one tick, checked edge by edge
   // The tick rises mid-cycle, the synchroniser takes it at the next clk_sys
-  // edge (sample_edge) and count must change two edges later.
-  task automatic close_interval(input string label, input int retick = 0);
+  // edge (sample_edge) and count must change two edges later, at the edge
+  // that also takes nsel and coarse for the next interval. A setting given
+  // in before or after changes half a cycle ahead of that edge or after it.
+  task automatic close_interval(input string label, input int retick = 0,
+                                input int nsel_before = -1, input int coarse_before = -1,
+                                input int nsel_after = -1, input int coarse_after = -1);
     int              sample_edge, close_edge, update_edge;
     longint          difference;
     logic [15:0]     count_before;
-    logic [71:0]     acc_before;
-    logic [72:0]     acc_expected;
+    logic [75:0]     acc_before;
+    logic [76:0]     acc_expected;
     logic [1:0]      mode, shift;
     string           what;
 
     @(negedge clk_sys);
-    mode = nsel;
-    shift = coarse;
     tick = 1'b1;
     sample_edge = sys_edge + 1;
     close_edge = sample_edge + 2;
@@ -127,7 +133,18 @@ module directed_tb;
     if (opened) cco_half = idle_half;
     while (sys_edge < close_edge - 1) @(negedge clk_sys);
     check({label, ": count held before the closing edge"}, count, count_before);
+    if (opened)
+      check({label, ": coarse_out held before the closing edge"}, coarse_out, coarse_model);
+    if (nsel_before >= 0) nsel = nsel_before[1:0];
+    if (coarse_before >= 0) coarse = coarse_before[1:0];
+    mode = nsel_model;
+    shift = coarse_model;
+    nsel_model = nsel;
+    coarse_model = coarse;
     @(negedge clk_sys);
+    if (nsel_after >= 0) nsel = nsel_after[1:0];
+    if (coarse_after >= 0) coarse = coarse_after[1:0];
+    check({label, ": coarse_out after the closing edge"}, coarse_out, coarse_model);
 
     if (!opened) begin
       opened = 1'b1;
@@ -149,10 +166,10 @@ module directed_tb;
       count_model = difference[15:0];
     end
     acc_expected = acc_model + step_of(count_model, mode, shift);
-    acc_model = acc_expected[72] ? {1'b0, FULL} : acc_expected;
+    acc_model = acc_expected[76] ? {1'b0, FULL} : acc_expected;
 
     $display("%s: %0d edges, count %0d, n code %0d, coarse %0d, acc %0d", label, difference,
-             count_model, mode, shift, acc_model[71:0]);
+             count_model, mode, shift, acc_model[75:0]);
     check({label, ": count at the closing edge"}, count, count_model);
     check({label, ": saturated"}, saturated, saturated_model);
 
@@ -168,14 +185,15 @@ module directed_tb;
       end
       if (retick != 0 && sys_edge == close_edge + retick + 3) tick = 1'b0;
     end
-    check({label, ": acc after the burst"}, acc, acc_model[71:0]);
-    if (acc_model[71:0] != acc_before) begin
+    check({label, ": acc after the burst"}, acc, acc_model[75:0]);
+    if (acc_model[75:0] != acc_before) begin
       $display("%s: acc updated at closing edge + %0d", label, update_edge - close_edge);
       what = $sformatf("%s: burst length in cycles (%0d)", label, update_edge - close_edge);
       check(what, update_edge - close_edge <= 64 && update_edge > close_edge, 1);
     end
     check({label, ": count held after the burst"}, count, count_model);
     check({label, ": overrun"}, overrun, overrun_model);
+    check({label, ": coarse_out held through the burst"}, coarse_out, coarse_model);
   endtask
 
   task automatic interval(input string label, input int half, input int cycles);
@@ -226,6 +244,24 @@ module directed_tb;
       interval($sformatf("coarse %0d, after saturation", c), 300, 80);
     end
 
+    // settings changed half a cycle before and after the closing edge
+    nsel = 2'd3;
+    coarse = 2'd3;
+    reset_dut();
+    interval("settings, opening", 500, 5);
+    cco_half = 40;
+    wait_sys(80);
+    close_interval("settings, changed before the tick", 0, 2, 1);
+    cco_half = 40;
+    wait_sys(80);
+    close_interval("settings, changed after the tick", 0, -1, -1, 1, 2);
+    interval("settings, held over the change", 40, 80);
+    interval("settings, new setting", 40, 80);
+    cco_half = 40;
+    wait_sys(80);
+    close_interval("settings, coarse only before the tick", 0, -1, 3);
+    interval("settings, top coarse", 40, 80);
+
     // stopped cco gives a zero step
     nsel = 2'd2;
     coarse = 2'd3;
@@ -251,15 +287,15 @@ module directed_tb;
     idle_half = 500;
 
     // accumulator saturation
-    // acc is preloaded near full because about 256 full-scale bursts would
+    // acc is preloaded near full because about 4096 full-scale bursts would
     // be needed from zero.
     nsel = 2'd3;
     coarse = 2'd3;
     reset_dut();
     interval("acc full, opening", 500, 5);
-    force dut.acc = FULL - 72'h8000_0000_0000_0000;
+    force dut.acc = FULL - 76'h8000_0000_0000_0000;
     #1 release dut.acc;
-    acc_model = {1'b0, FULL - 72'h8000_0000_0000_0000};
+    acc_model = {1'b0, FULL - 76'h8000_0000_0000_0000};
     interval("acc full, below", 300, 70);
     interval("acc full, crossing", 12, 60);
     check("acc full, saturated word", acc, FULL);

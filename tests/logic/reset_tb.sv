@@ -8,13 +8,14 @@ module reset_tb;
   logic        rst_n;
   logic [1:0]  nsel;
   logic [1:0]  coarse;
-  logic [71:0] acc;
+  logic [1:0]  coarse_out;
+  logic [75:0] acc;
   logic [15:0] count;
   logic        saturated;
   logic        overrun;
 
   liarra_logic dut (
-    .clk_cco, .clk_sys, .tick, .rst_n, .nsel, .coarse,
+    .clk_cco, .clk_sys, .tick, .rst_n, .nsel, .coarse, .coarse_out,
     .acc, .count, .saturated, .overrun
   );
 
@@ -30,7 +31,7 @@ module reset_tb;
   end
 
   int unknown;
-  logic [89:0] outputs;
+  logic [95:0] outputs;
 
   initial begin
     if ($test$plusargs("vcd")) begin
@@ -55,9 +56,9 @@ module reset_tb;
     #100000 tick = 1'b0;
     #2500000;
 
-    outputs = {overrun, saturated, count, acc};
+    outputs = {coarse_out, overrun, saturated, count, acc};
     unknown = 0;
-    for (int i = 0; i < 90; i++)
+    for (int i = 0; i < 96; i++)
       if ($isunknown(outputs[i])) unknown++;
 
     $display("count = %0d", count);
