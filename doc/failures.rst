@@ -47,3 +47,8 @@ CLKOUT driving the logic's flip-flops directly
 ----------------------------------------------
 
 With the standard-cell logic on CLKOUT, the whole circuit stopped with "timestep too small" on the CCO's bias node vbnb or on en after 32 to 81 µs, with either solver and any largest step tried (idd testbench and a one-minute deck with 20 flip-flops on CLKOUT, schematic, tt). CLKOUT rose in 35 ns and once crossed mid-rail five times within 40 ps, a risk of double clocking. The Yosys netlist has no clock buffer, so the bench's 20 ns clk_sys edge reaches all 255 clock pins and sets about 1.3 µA of the logic's 1.59 µA. A clock buffer for clk_cco and clk_sys, and a fix of the CCO's convergence, are the next steps. This stays open.
+
+Supply node of the logic lost on a long instance line
+-----------------------------------------------------
+
+With the accumulator at 76 bits the standard-cell logic has 106 pins, and its supply came last on the instance line. The logic then drew no current and every node sat near 0 V in the operating point (smoke testbench, logic alone, tt). ngspice replaces a node past the 100th node of an instance line by a parameter of the same name, so the node vdd became the value of the parameter vdd. Decks that instantiate the logic now name its supply node logic_supply, and the operating point shows 0.25 µA of leakage in reset.

@@ -19,7 +19,7 @@ proc ::liarra::expected_step {count coarse power} {
     if {$coarse < 0 || $coarse > 3} {
         error "expected step: coarse $coarse is outside 0 to 3"
     }
-    expr {min(($count >> (3 - $coarse)) ** $power, 2 ** 72 - 1)}
+    expr {min(($count >> (3 - $coarse)) ** $power, 2 ** 76 - 1)}
 }
 
 # magnitude of the accumulator step less the shifted count raised to n

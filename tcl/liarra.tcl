@@ -1,5 +1,5 @@
 set dir [file dirname [file normalize [info script]]]
-foreach part {worst arrhenius trim waves figures} {
+foreach part {worst arrhenius trim waves figures idd} {
     source [file join $dir $part.tcl]
 }
 unset dir part

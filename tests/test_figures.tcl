@@ -9,7 +9,7 @@ check "square in place of fourth power" {::liarra::word_error 0 [expr {3600 ** 2
 check "one step too many" {::liarra::word_error 0 [expr {3600 ** 4 + 1}] 3600 3 4} 1
 check "coarse 0 shifts by three" {::liarra::word_error 0 [expr {450 ** 2}] 3600 0 2} 0
 check "coarse 1 shifts by two" {::liarra::word_error 0 900 3600 1 1} 0
-check "a step beyond 72 bits saturates" {::liarra::expected_step 65535 3 4} [expr {65535 ** 4}]
+check "the largest step fits the 76-bit accumulator" {::liarra::expected_step 65535 3 4} [expr {65535 ** 4}]
 check_error "stuck accumulator" {::liarra::word_error 12 12 3600 3 4} "*no step*"
 check_error "power of three" {::liarra::word_error 0 27 3 3 3} "*not 1, 2 or 4*"
 check_error "unknown accumulator" {::liarra::word_error 0 x 3600 3 4} "*not a whole number*"

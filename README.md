@@ -2,13 +2,13 @@
 
 Liarra is a thermal-dose macro for IHP SG13G2. It accumulates the consumed life of temperature-sensitive goods at an apparent activation energy of up to 0.7 eV, from a 1.08 V to 1.32 V rail over -40 °C to 85 °C.
 
-Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents in the ratio exp(ΔV/ηU_T). ΔV is a reference current times an rhigh resistance, so the ratio follows an Arrhenius law near 0.175 eV, a 21-fold span over temperature. A translinear divider gives I_OUT = I_REF·I_D2/I_D1, and a current-starved ring oscillator (CCO) turns I_OUT into pulses. The logic counts the pulses of each interval, raises the count to n = 1, 2 or 4, and adds it to a 72-bit accumulator, so the dose carries n times the analog energy.
+Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents in the ratio exp(ΔV/ηU_T). ΔV is a reference current times an rhigh resistance, so the ratio follows an Arrhenius law near 0.175 eV, a 21-fold span over temperature. A translinear divider gives I_OUT = I_REF·I_D2/I_D1, and a current-starved ring oscillator (CCO) turns I_OUT into pulses. The logic counts the pulses of each interval, raises the count to n = 1, 2 or 4, and adds it to a 76-bit accumulator, so the dose carries n times the analog energy.
 
 ```
            IREF    COARSE[1:0] FINE[3:0]                      EN
              |          |         |                            |
         +----v----------v---------v---+   VG1, VG2   +------+  |  +-----+ CLKOUT  +-------------+
-        | liarra_ladder               |------------->|sensor|  +->| CCO |-------->| liarra_logic|--> acc[71:0]
+        | liarra_ladder               |------------->|sensor|  +->| CCO |-------->| liarra_logic|--> acc[75:0]
         | IREF mirrors, pMOS head,    |   ITAIL      |  +   | IOUT|     | clk_cco |  Gray count, |--> count[15:0]
         | rhigh taps, tap multiplexer |------------->|divider|---->|     |         |  power, acc  |--> saturated
         +-----------------------------+              +------+     +-----+         +-------------+--> overrun
@@ -75,18 +75,22 @@ CORNER is one of tt, ss and ff. CODE is a fine code from 0 to 15. VDD and TEMP m
 
 The bench supplies IREF (100 nA from VDD), clk_sys (32.768 kHz) and the interval tick (40 ms). The ladder holds its pMOS head current at every coarse setting and sets ΔV = V_G2 - V_G1 by the fine tap, each code 4% above the one below, with code 6 nominal. The fine code is chosen once for each process corner at 1.2 V, as the code whose fitted energy over -40, 0, 27 and 85 °C lies nearest 0.175 eV (procedure `::liarra::chain::trim`).
 
-The logic samples its Gray counter through a two-flop synchroniser on every clk_sys edge. Each synchronised tick closes an interval. The count updates on the clk_sys edge E and covers the CCO edges in (E_prev - 2 T_sys, E - 2 T_sys]. It saturates at 65535. The count is shifted right by 3 - COARSE bits, raised to n by a serial shift-and-add multiplier, and added into the saturating 72-bit accumulator, which is updated 1, 17 or 49 cycles after E for n = 1, 2 or 4. A tick during a burst sets overrun and is otherwise ignored. rst_n clears every register and is released through two flops in each clock domain, so the first two CCO edges after its release are not counted.
+The logic samples its Gray counter through a two-flop synchroniser on every clk_sys edge. Each synchronised tick closes an interval. The count updates on the clk_sys edge E and covers the CCO edges in (E_prev - 2 T_sys, E - 2 T_sys]. It saturates at 65535. The count is shifted right by 3 - COARSE bits, raised to n by a serial shift-and-add multiplier, and added into the saturating 76-bit accumulator, which is updated 1, 17 or 49 cycles after E for n = 1, 2 or 4. A tick during a burst sets overrun and is otherwise ignored.
+
+Each accepted tick takes nsel and COARSE for the interval that it opens, and the closed interval's count is shifted and raised with the values taken at its own opening tick. The logic drives the ladder's COARSE pins from the same register (coarse_out), so the ladder and the shift use one setting for a whole interval. Until the first tick after reset, coarse_out follows COARSE, so the ladder settles before the first interval opens. The CCO's rate takes time to settle after the ladder's setting changes, so the interval that follows a change of COARSE is not a clean measure.
+
+A typical trimmed part at 27 °C counts about 1200 edges in 40 ms at COARSE = 3 (the shift keeps lower settings below this), and a part whose trim leaves its rate 8% high counts about 1300. At n = 4 that fast part fills the accumulator after about 12,400 days, and a part running at twice the typical rate after 1050 days. A full accumulator holds its maximum. rst_n clears every register and is released through two flops in each clock domain, so the first two CCO edges after its release are not counted.
 
 | Pin | Direction | Function |
 |---|---|---|
 | IREF | in | reference current, 100 nA sourced from VDD |
-| COARSE1, COARSE0 | in | coarse energy setting, 3 is 0.175 eV, 2, 1 and 0 scale ΔV to 6/7, 5/7 and 4/7 |
+| COARSE1, COARSE0 | in | coarse energy setting, 3 is 0.175 eV, 2, 1 and 0 scale ΔV to 6/7, 5/7 and 4/7, taken at each tick |
 | FINE3 to FINE0 | in | fine trim, 4% of ΔV a step, code 6 nominal |
 | EN | in | CCO enable, high runs the ring |
 | CLKOUT | out | CCO output, clk_cco of the logic |
 | clk_sys, tick, rst_n | in | logic clock, interval tick, asynchronous reset (active low) |
 | nsel[1:0] | in | power n: 1 for n = 1, 2 for n = 2, 3 for n = 4 (0 counts as n = 1) |
-| acc[71:0], count[15:0] | out | dose accumulator and the last interval's count |
+| acc[75:0], count[15:0] | out | dose accumulator and the last interval's count |
 | saturated, overrun | out | sticky flags: a count reached 65535, a tick came during a burst |
 
 ## Layout of the project
