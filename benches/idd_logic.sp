@@ -7,8 +7,8 @@
 * once the leakage is taken out.
 
 * The supply node is not called vdd, because ngspice puts the value of the
-* parameter vdd in place of a node of that name past the 100th node of an
-* instance line.
+* parameter vdd in place of a node of that name at the 100th node of an
+* instance line or later.
 vlogic logic_supply 0 {vdd}
 
 * clk_sys, 20 ns edges, rising at (k - 0.5) ts

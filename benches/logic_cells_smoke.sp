@@ -10,8 +10,8 @@ liarra_logic standard-cell netlist smoke test, tt, 1.2 V, 27 C
 
 * rst_n is low at the operating point, so every flip-flop starts cleared
 * The supply node is not called vdd, because ngspice puts the value of the
-* parameter vdd in place of a node of that name past the 100th node of an
-* instance line.
+* parameter vdd in place of a node of that name at the 100th node of an
+* instance line or later.
 vlogic logic_supply 0 {vdd}
 
 * bench sources, 1 kohm and 5 ns edges

@@ -51,4 +51,4 @@ With the standard-cell logic on CLKOUT, the whole circuit stopped with "timestep
 Supply node of the logic lost on a long instance line
 -----------------------------------------------------
 
-With the accumulator at 76 bits the standard-cell logic has 106 pins, and its supply came last on the instance line. The logic then drew no current and every node sat near 0 V in the operating point (smoke testbench, logic alone, tt). ngspice replaces a node past the 100th node of an instance line by a parameter of the same name, so the node vdd became the value of the parameter vdd. Decks that instantiate the logic now name its supply node logic_supply, and the operating point shows 0.25 µA of leakage in reset.
+With the accumulator at 76 bits the standard-cell logic has 106 pins, and its supply came last on the instance line. The logic then drew no current and every node sat near 0 V in the operating point (smoke testbench, logic alone, tt). At the 100th node of an instance line or later, ngspice replaces a node by the parameter of the same name, so the node vdd became the value of the parameter vdd. Decks that instantiate the logic now name its supply node logic_supply, and the operating point shows 0.25 µA of leakage in reset.
