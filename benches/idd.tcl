@@ -18,7 +18,7 @@ set interval_cycles 1311
 set burst_cycles 49
 
 # The logic deck samples this many burst cycles, all in the first squaring,
-# because each clock edge of the standard cells costs about 10 s of CPU.
+# because each clock edge of the standard cells costs tens of seconds of CPU.
 set burst_sampled 4
 
 proc write_file {path text} {

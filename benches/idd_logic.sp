@@ -11,49 +11,52 @@
 * instance line or later.
 vlogic logic_supply 0 {vdd}
 
-* clk_sys, 20 ns edges, rising at (k - 0.5) ts
-vclk_sys clk_sys_source 0 pulse(0 {vdd} {ts / 2} 20n 20n {ts / 2 - 20n} {ts})
-rclk_sys clk_sys_source clk_sys 1k
+* The clocks come straight from sources with their edge times, the other
+* pins through 1 kohm and 20 fF of wire. With every pin on a source, the
+* operating point failed on singular noise nodes of the PSP models.
+
+* clk_sys, 20 ns edges, rising at (k - 0.5) ts, still after the sampled burst
+vclk_sys clk_sys 0 pulse(0 {vdd} {ts / 2} 20n 20n {ts / 2 - 20n} {ts} {8 + burst_sampled})
 
 * clk_cco: two edges release the counter's reset, two periods fall in the
 * idle window (one a clk_sys cycle), four more while clk_sys is high, and
 * the clock stops for the burst
 vclk_cco_release cco_release 0 pulse(0 {vdd} {0.75 * ts} {cco_rise} {cco_fall} {ts / 2 - cco_rise} {ts} 2)
 vclk_cco_idle cco_idle cco_release pulse(0 {vdd} {2.75 * ts} {cco_rise} {cco_fall} {ts / 2 - cco_rise} {ts} 2)
-vclk_cco_alone clk_cco_source cco_idle pulse(0 {vdd} {4.56 * ts} {cco_rise} {cco_fall} {0.05 * ts} {0.1 * ts} {cco_periods})
-rclk_cco clk_cco_source clk_cco 1k
+vclk_cco_alone clk_cco cco_idle pulse(0 {vdd} {4.56 * ts} {cco_rise} {cco_fall} {0.05 * ts} {0.1 * ts} {cco_periods})
 
 * reset released before the first clk_sys edge; the tick opens the interval
 * at the fifth edge and closes it at the eighth
-vrst_n rst_source 0 pwl(0 0 {0.1 * ts} 0 {0.1 * ts + 20n} {vdd})
-rrst_n rst_source rst_n 10k
+vrst_n rst_source 0 pwl(0 0 {0.3 * ts} 0 {0.3 * ts + 20n} {vdd})
+rrst_n rst_source rst_n 1k
+cpin_rst_n rst_n 0 20f
 vtick tick_source 0 pwl(0 0 {2.2 * ts} 0 {2.2 * ts + 20n} {vdd} {4.47 * ts} {vdd} {4.47 * ts + 20n} 0
 + {5.2 * ts} 0 {5.2 * ts + 20n} {vdd} {7.2 * ts} {vdd} {7.2 * ts + 20n} 0)
-rtick tick_source tick 10k
+rtick tick_source tick 1k
+cpin_tick tick 0 20f
 
 * windows, in clk_sys periods
 .param cco_periods = 4
 .csparam vdd = {vdd}
 .csparam cco_periods = {cco_periods}
 .csparam burst_sampled = {burst_sampled}
-.csparam leak_from = {0.25 * ts}
-.csparam leak_to = {0.45 * ts}
+.csparam leak_from = {(8.6 + burst_sampled) * ts}
+.csparam leak_to = {(8.9 + burst_sampled) * ts}
 .csparam idle_from = {2.45 * ts}
 .csparam idle_to = {4.45 * ts}
 .csparam cco_from = {4.53 * ts}
 .csparam cco_to = {4.97 * ts}
 .csparam burst_from = {8.45 * ts}
 .csparam burst_to = {(8.45 + burst_sampled) * ts}
-.csparam stop = {(8.5 + burst_sampled) * ts}
+.csparam stop = {(9 + burst_sampled) * ts}
 .csparam largest = {ts / 20}
 
 * n = 4 at the top coarse setting
-rnsel1 logic_supply nsel1 10k
-rnsel0 logic_supply nsel0 10k
-rcoarse1 logic_supply coarse1 10k
-rcoarse0 logic_supply coarse0 10k
+vsettings settings_source 0 {vdd}
+rsettings settings_source settings 1k
+cpin_settings settings 0 20f
 
-xlogic clk_cco clk_sys tick rst_n nsel1 nsel0 coarse1 coarse0 acc75 acc74 acc73 acc72
+xlogic clk_cco clk_sys tick rst_n settings settings settings settings acc75 acc74 acc73 acc72
 + acc71 acc70 acc69 acc68 acc67 acc66 acc65 acc64 acc63 acc62 acc61 acc60 acc59 acc58
 + acc57 acc56 acc55 acc54 acc53 acc52 acc51 acc50 acc49 acc48 acc47 acc46 acc45 acc44
 + acc43 acc42 acc41 acc40 acc39 acc38 acc37 acc36 acc35 acc34 acc33 acc32 acc31 acc30
@@ -166,7 +169,7 @@ set num_threads=1
 save vlogic#branch v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 tran 2n $&stop 0 $&largest
 
-* leakage in reset with both clocks still
+* leakage once both clocks have stopped
 meas tran leak_charge integ vlogic#branch from=$&leak_from to=$&leak_to
 let logic_leak_ua = -leak_charge / (leak_to - leak_from) * 1e6
 

@@ -41,12 +41,23 @@ The analog chain costs about 0.5 s of CPU a CCO period on the schematic, with d_
 Standard-cell logic in ngspice
 ------------------------------
 
-The Yosys netlist has 1743 cells and 275 flip-flops. Its operating point took about 250 s with KLU, because the PSP noise nodes are singular there and gmin stepping starts, and each clock edge cost about 25 s of CPU in transient at reltol = 1e-3 (smoke deck, logic alone, tt). A 2.5 ms window holds about 300 edges, so the idd testbench cannot finish within 30 minutes in this form. The logic alone drew 0.67 µA over 18 µs and 0.75 µA over two clk_sys cycles at tt, against a budget line of 0.60 µA. This stays open.
+The Yosys netlist has 1743 cells and 275 flip-flops. Its operating point took about 250 s with KLU, because the PSP noise nodes are singular there and gmin stepping starts, and each clock edge cost about 25 s of CPU in transient at reltol = 1e-3 (smoke deck, logic alone, tt). A 2.5 ms window holds about 300 edges, so the idd testbench cannot finish within 30 minutes in this form. The logic alone drew 0.67 µA over 18 µs and 0.75 µA over two clk_sys cycles at tt, against a budget line of 0.60 µA.
+
+The idd testbench therefore adds terms from two short decks, the analog chain over four CCO periods and the logic alone over a few compressed clk_sys cycles. The analog deck ran in 26 s and gave 0.243 µA at 29.5 kHz with 2.3 ns CLKOUT edges (hand run of the schematic, tt, 27 °C, code 6). The logic deck, with clock buffers, has not finished. Its transient stopped with "timestep too small" a few nanoseconds after a clock edge, 2 to 4 µs into the run, in every one of these attempts (schematic, tt, 27 °C, hand runs):
+
+- the sign-off options (gear, reltol = 1e-4, abstol = 1e-15, gmin = 1e-15, trtol = 1) and pins through 10 kΩ stopped at 4.007 µs on tick, after 12.7 minutes of CPU;
+- reltol = 1e-3, abstol = 1e-12 and trtol = 7 stopped at 2.009 µs on rst_n;
+- pins through 1 kΩ with 20 fF stopped at 2.513 µs (trtol = 1) and 3.515 µs (trtol = 7) on rst_n;
+- pins on voltage sources failed the operating point on the PSP models' singular noise nodes (four runs, two of them with rshunt = 1e14 and 1e12);
+- a start from zero with a supply ramp stopped in the ramp at 67 ns with trtol = 7 or reltol = 1e-3, and at 3.510 µs, after 23 minutes, with the sign-off options;
+- pins through 10 kΩ with 1 pF stopped at 4.007 µs on the static pins' node.
+
+This stays open.
 
 CLKOUT driving the logic's flip-flops directly
 ----------------------------------------------
 
-With the standard-cell logic on CLKOUT, the whole circuit stopped with "timestep too small" on the CCO's bias node vbnb or on en after 32 to 81 µs, with either solver and any largest step tried (idd testbench and a one-minute deck with 20 flip-flops on CLKOUT, schematic, tt). CLKOUT rose in 35 ns and once crossed mid-rail five times within 40 ps, a risk of double clocking. The Yosys netlist has no clock buffer, so the bench's 20 ns clk_sys edge reaches all 255 clock pins and sets about 1.3 µA of the logic's 1.59 µA. A clock buffer for clk_cco and clk_sys, and a fix of the CCO's convergence, are the next steps. This stays open.
+With the standard-cell logic on CLKOUT, the whole circuit stopped with "timestep too small" on the CCO's bias node vbnb or on en after 32 to 81 µs, with either solver and any largest step tried (idd testbench and a one-minute deck with 20 flip-flops on CLKOUT, schematic, tt). CLKOUT rose in 35 ns and once crossed mid-rail five times within 40 ps, a risk of double clocking. The Yosys netlist has no clock buffer, so the bench's 20 ns clk_sys edge reaches all 255 clock pins and sets about 1.3 µA of the logic's 1.59 µA. The Yosys script now inserts a buffer tree for each clock (an sg13g2_buf_1 root and sg13g2_buf_4 leaves of at most 32 clock pins), so the pin's edge reaches one gate. The CCO's convergence stays open.
 
 Supply node of the logic lost on a long instance line
 -----------------------------------------------------
