@@ -50,9 +50,10 @@ The idd testbench therefore adds terms from two short decks, the analog chain ov
 - pins through 1 kΩ with 20 fF stopped at 2.513 µs (trtol = 1) and 3.515 µs (trtol = 7) on rst_n;
 - pins on voltage sources failed the operating point on the PSP models' singular noise nodes (four runs, two of them with rshunt = 1e14 and 1e12);
 - a start from zero with a supply ramp stopped in the ramp at 67 ns with trtol = 7 or reltol = 1e-3, and at 3.510 µs, after 23 minutes, with the sign-off options;
-- pins through 10 kΩ with 1 pF stopped at 4.007 µs on the static pins' node.
+- pins through 10 kΩ with 1 pF stopped at 4.007 µs on the static pins' node;
+- with sg13g2_buf_1 leaves in the clock trees the run stopped at 6.006 µs on coarse0, after 17 minutes.
 
-This stays open.
+The same deck on a netlist without clock buffers ran 19 minutes of CPU without a stop and was ended unfinished, so the sharp edges of the clock trees are the first suspect. This stays open.
 
 CLKOUT driving the logic's flip-flops directly
 ----------------------------------------------
