@@ -2,6 +2,10 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
+# a recipe that pipes into tee keeps the exit code of its command
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIG := signoff/liarra.toml
 SIM := signoff sim $(CONFIG)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
