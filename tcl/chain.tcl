@@ -79,10 +79,10 @@ proc ::liarra::chain::quarter_step {text} {
 }
 
 # analog chain with its drive, started by EN at 1 us
-proc ::liarra::chain::deck {title temp vdd code coarse body} {
+proc ::liarra::chain::deck {title temp vdd code coarse body {ladder_coarse {coarse1 coarse0}}} {
     variable root
     string map [list @title $title @header [header $temp $vdd] @netlist $::env(SIGNOFF_NETLIST) \
-        @root $root @code $code @coarse $coarse @body $body] {* @title
+        @root $root @code $code @coarse $coarse @body $body @ladder_coarse $ladder_coarse] {* @title
 @header
 .include @netlist
 .include @root/spice/liarra_analog.spice
@@ -92,7 +92,7 @@ vsupply vdd 0 {vdd}
 xdrive iref coarse1 coarse0 fine3 fine2 fine1 fine0 vdd 0 liarra_drive coarse=@coarse fine=@code
 ven en_source 0 pwl(0 0 1u 0 1.01u {vdd})
 ren en_source en 10k
-xanalog iref coarse1 coarse0 fine3 fine2 fine1 fine0 en clkout vdd 0 liarra_analog
+xanalog iref @ladder_coarse fine3 fine2 fine1 fine0 en clkout vdd 0 liarra_analog
 @body
 .end
 }
@@ -229,10 +229,11 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycl
         change changes [expr {$tick + 4 * $sys_period}] tick 0
     }
 
-    # nsel holds from just after one tick to just after the next
+    # nsel is taken at the tick that opens its interval, so it changes ten
+    # cycles before that tick
     foreach power $powers tick [lrange $ticks 0 end-1] {
         set select [dict get {1 1 2 2 4 3} $power]
-        change changes [expr {$tick + 10 * $sys_period}] \
+        change changes [expr {$tick - 10 * $sys_period}] \
             nsel1 [expr {($select >> 1) & 1}] nsel0 [expr {$select & 1}]
     }
     stimulus [file join $::env(SIGNOFF_DIR) $name.stim] $changes
@@ -241,12 +242,13 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycl
     set high [expr {0.7 * $vdd}]
 
     # d_cosim lists a vector from its top bit down
-    set outputs {overrun saturated}
+    set outputs {coarse_out1 coarse_out0 overrun saturated}
     for {set bit 15} {$bit >= 0} {incr bit -1} { lappend outputs count$bit }
-    for {set bit 71} {$bit >= 0} {incr bit -1} { lappend outputs acc$bit }
+    for {set bit 75} {$bit >= 0} {incr bit -1} { lappend outputs acc$bit }
 
     set body [string map [list @root $root @stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
-        @threshold [expr {0.5 * $vdd}] @largest $largest @outputs [join $outputs] @stop $stop @name $name] {
+        @threshold [expr {0.5 * $vdd}] @largest $largest @outputs [join $outputs] @stop $stop @name $name \
+        @vdd $vdd @undefined1 [expr {(($coarse >> 1) & 1) * $vdd}] @undefined0 [expr {($coarse & 1) * $vdd}]] {
 .include @stdcells
 .model liarra_logic_model d_cosim simulation="@root/build/logic/liarra_logic_cosim.so"
 .model bench_pins d_source input_file="@name.stim"
@@ -259,6 +261,16 @@ apins [d_clk_sys d_rst_n d_tick d_nsel1 d_nsel0 d_coarse1 d_coarse0] bench_pins
 abridge [clk_cco] [d_clk_cco] clock_adc
 alogic [d_coarse1 d_coarse0 d_nsel1 d_nsel0 d_rst_n d_tick d_clk_sys d_clk_cco] [@outputs] liarra_logic_model
 
+* the logic's registered setting drives the ladder through a standard-cell
+* buffer; before the logic's first evaluation each pin holds the bench's
+* setting, so the operating point sees no false coarse step
+.model coarse1_dac dac_bridge out_low=0 out_high=@vdd out_undef=@undefined1 t_rise=1n t_fall=1n
+.model coarse0_dac dac_bridge out_low=0 out_high=@vdd out_undef=@undefined0 t_rise=1n t_fall=1n
+acoarse1 [coarse_out1] [coarse_out1_analog] coarse1_dac
+acoarse0 [coarse_out0] [coarse_out0_analog] coarse0_dac
+xcoarse_buffer1 ladder_coarse1 coarse_out1_analog vdd 0 sg13g2_buf_1
+xcoarse_buffer0 ladder_coarse0 coarse_out0_analog vdd 0 sg13g2_buf_1
+
 .control
 set num_threads=1
 save v(clkout)
@@ -269,7 +281,7 @@ wrdata @name.txt v(clkout)
 eprvcd d_clk_sys d_tick @outputs > @name.vcd
 .endc}]
 
-    retry_small_steps $name [deck "whole circuit" $temp $vdd $code $coarse $body]
+    retry_small_steps $name [deck "whole circuit" $temp $vdd $code $coarse $body {ladder_coarse1 ladder_coarse0}]
     set folder $::env(SIGNOFF_DIR)
     set wave [::liarra::read_wrdata [file join $folder $name.txt] $stop]
     set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] $low $high]
@@ -337,8 +349,8 @@ proc ::liarra::chain::analyse {changes edges ticks powers coarse interval_cycles
         set update_time [lindex $sys_edges $update]
         set count [bus_value $changes count 16 [expr {$update_time + 0.5 * $::liarra::chain::sys_period}]]
         set deck_edges [::liarra::edges_between $edges [lindex $sys_edges $window_start] [lindex $sys_edges $window_end]]
-        set acc_before [bus_value $changes acc 72 [lindex $sys_edges [expr {$update - 1}]]]
-        set acc_after [bus_value $changes acc 72 [lindex $sys_edges [expr {$update + 66}]]]
+        set acc_before [bus_value $changes acc 76 [lindex $sys_edges [expr {$update - 1}]]]
+        set acc_after [bus_value $changes acc 76 [lindex $sys_edges [expr {$update + 66}]]]
         set window [expr {[lindex $sys_edges $window_end] - [lindex $sys_edges $window_start]}]
         lappend results [dict create power $power count $count edges $deck_edges \
             acc_before $acc_before acc_after $acc_after \
