@@ -79,3 +79,85 @@ The architecture was reviewed once before any design work, by reading and hand c
      - The modes testbench is budgeted 12 minutes.
      - The recorded CPU time of the modes run in the results.
      - partly: modes runs 2.2 ms intervals to fit, and its time is in the signoff log
+
+Review of the first cut
+-----------------------
+
+The whole chain was reviewed once more after it first ran, from its netlists, waveforms and a CI run, and the plan was reread against the specification. The same table form holds these findings (C1 to C8), with three cases from a second reading of the plan (R1 to R3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 18 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - C1
+     - Chain transients stop with "timestep too small" on en, fine3, vbnb or od. Two of 30 mismatch samples of the rate stopped, and the whole testbench at tt stopped at 3.81 ms.
+     - serious
+     - Every transient runs with trtol = 0.2, so the step is already short when a fast edge begins. A stop always began at such an edge after a step of the largest size, and Newton then failed at every shorter step. A chain transient in a command testbench that still stops is run once more with a quarter of its largest step, and each testbench prints the number of such runs as repeated_runs.
+     - A count over the 30 mismatch samples of the rate (0 of 30 stopped with trtol = 0.2, against 2 of 30 before) and the repeated_runs figure of every whole, modes and Arrhenius run.
+     - yes, with the retry still in place
+   * - C2
+     - A 40 ms interval costs about 40 minutes of CPU at 27 °C and two hours at 85 °C, so five whole and idd runs exceed their limit and CI took 36 minutes without them.
+     - serious
+     - The whole testbench runs the 40 ms interval at -40 °C, where interval_counts is judged, and about 200 counts at 27 °C and 85 °C. ``make interval`` runs the 40 ms interval at the other temperatures outside CI.
+     - Rows function, function_count and interval_counts at tt, ss and ff; CI's wall time in the README.
+     - yes
+   * - C3
+     - One continuous window of standard-cell logic costs over an hour, and the unbuffered clocks set 1.3 µA of the logic's 1.59 µA.
+     - serious
+     - The logic's clocks reach the flip-flops through buffers. The idd testbench adds the analog chain's average current and the logic's charge per idle cycle, per burst cycle and in leakage over one 40 ms interval at n = 4.
+     - Rows idd and idd_hot, each term printed.
+     - @C3EX
+   * - C4
+     - The rate spread came from single 20 µm² mirror units. The ladder's current reaches the rate about four times, and the whole spread was 10.0% on 28 samples against a 12% limit.
+     - serious
+     - Each device's share of the rate's sigma is tabulated from its sensitivity, gm/I_D and the kit's σ(V_T). The ladder units are 2/100 µm, the tail mirrors 400 µm² and 200 µm², the output mirror's gain is 9 with MP1 at 80 µm², and the ring's input diode is 4/50 µm. The table predicts 4.7% at ss, 1.08 V, 27 °C.
+     - Mismatch testbench (the table); rows rate_sigma, rate_sigma_stretch and rate_oscillating with 30 samples.
+     - yes
+   * - C5
+     - At COARSE = 0, V_X sat 0.53 U_T above the tail mirror's 4 U_T at tt, and the law error reached -3.9% at tt and -5.4% at ff.
+     - moderate
+     - Every weak-inversion device keeps V_DS ≥ 4 U_T at every coarse setting and corner. The least V_X margin is 0.5 U_T at tt, COARSE = 0. The law error at COARSE = 0 is mostly M3's share of the tail, a near-constant factor.
+     - Divider testbench, margins at COARSE = 0 to 3 at tt, ss and ff in ``make test``; Arrhenius testbench at COARSE = 0 to 2 among the crossings.
+     - yes
+   * - C6
+     - The rate follows the supply (29.18 kHz at 1.08 V against 25.53 kHz at 1.2 V, tt, 27 °C), so a drifting rail looks like a warmer part.
+     - moderate
+     - The model carries the supply and the datasheet states the coefficient.
+     - Row model_agreement at tt, ss and ff; a rate sweep over VDD in the datasheet.
+     - no: the model and the datasheet come with the next work
+   * - C7
+     - The output mirror settles in tens of milliseconds when cold, longer than one interval, and every testbench starts from an operating point.
+     - moderate
+     - The logic discards the first interval after reset and after a COARSE change, and the datasheet gives the settling time from a VDD ramp and a COARSE step at ss, -40 °C.
+     - A logic testbench case and a VDD-ramp run.
+     - no: both come with the logic testbench and the datasheet
+   * - C8
+     - The Arrhenius testbench trimmed toward 0.175 eV at every coarse setting, so the COARSE = 0 energy was never measured at the part's code.
+     - moderate
+     - The part is trimmed once at COARSE = 3. The lower settings keep that code and are compared with 6/7, 5/7 and 4/7 of 0.175 eV.
+     - Arrhenius testbench at COARSE = 0 to 2 at tt, ss and ff among the crossings (doc/crossings.rst).
+     - yes
+   * - R1
+     - A trimmed part whose rate is 8% high fills the 72-bit accumulator in about 770 days at 27 °C, COARSE = 3, n = 4, short of the 1000 days planned.
+     - moderate
+     - The accumulator is 76 bits wide, which holds twice the nominal rate at every coarse setting.
+     - Directed logic test of accumulator saturation in ``make test``.
+     - yes
+   * - R2
+     - No run put the extracted core into the whole circuit, so a layout shift of I_OUT would not reach the energy, count or agreement rows.
+     - serious
+     - liarra_core has its layout key in the models configuration, so every chain testbench simulates the extracted core.
+     - Every row of the models configuration; row core_ea of the core's own configuration.
+     - yes
+   * - R3
+     - A COARSE change reached the ladder at once but the logic's shift only at a tick, so one interval was shifted by the wrong amount (a factor of 4096 at n = 4).
+     - serious
+     - liarra_logic registers COARSE at the tick that opens an interval and drives the ladder from that register, so the ladder and the shift always use the same setting.
+     - Directed logic test with COARSE and nsel changed just before and just after a tick, in ``make test``.
+     - yes

@@ -241,13 +241,15 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycl
     set low [expr {0.3 * $vdd}]
     set high [expr {0.7 * $vdd}]
 
-    # d_cosim lists a vector from its top bit down
+    # d_cosim lists a vector from its top bit down; eprvcd takes at most 93
+    # signals, so the low 40 accumulator bits go to a file of their own
     set outputs {coarse_out1 coarse_out0 overrun saturated}
     for {set bit 15} {$bit >= 0} {incr bit -1} { lappend outputs count$bit }
     for {set bit 75} {$bit >= 0} {incr bit -1} { lappend outputs acc$bit }
 
     set body [string map [list @root $root @stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
-        @threshold [expr {0.5 * $vdd}] @largest $largest @outputs [join $outputs] @stop $stop @name $name \
+        @threshold [expr {0.5 * $vdd}] @largest $largest @outputs [join $outputs] @high_outputs [join [lrange $outputs 0 end-40]] \
+        @low_outputs [join [lrange $outputs end-39 end]] @stop $stop @name $name \
         @vdd $vdd @undefined1 [expr {(($coarse >> 1) & 1) * $vdd}] @undefined0 [expr {($coarse & 1) * $vdd}]] {
 .include @stdcells
 .model liarra_logic_model d_cosim simulation="@root/build/logic/liarra_logic_cosim.so"
@@ -278,14 +280,16 @@ tran 1u @stop 0 @largest
 set wr_singlescale
 set wr_vecnames
 wrdata @name.txt v(clkout)
-eprvcd d_clk_sys d_tick @outputs > @name.vcd
+eprvcd d_clk_sys d_tick @high_outputs > @name.vcd
+eprvcd d_clk_sys @low_outputs > @name.low.vcd
 .endc}]
 
     retry_small_steps $name [deck "whole circuit" $temp $vdd $code $coarse $body {ladder_coarse1 ladder_coarse0}]
     set folder $::env(SIGNOFF_DIR)
     set wave [::liarra::read_wrdata [file join $folder $name.txt] $stop]
     set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] $low $high]
-    set changes [::liarra::read_vcd [file join $folder $name.vcd]]
+    set changes [dict merge [::liarra::read_vcd [file join $folder $name.vcd]] \
+        [::liarra::read_vcd [file join $folder $name.low.vcd]]]
     analyse $changes $edges $ticks $powers $coarse $interval_cycles
 }
 
