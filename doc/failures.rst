@@ -103,3 +103,8 @@ Dummies on a signal net
 -----------------------
 
 The first drawn core ended each run of shared diffusion in a dummy finger whose gate was on the off rail and whose source and drain shared the outer strip of the last device. Such a dummy is a transistor on a signal net, and LVS of liarra_core counted 28 hv nMOS against 14 in the schematic, with extra source and drain terminals on ITAIL, IOUT and VDD (signoff extract, first layout). Every dummy now sits on its own diffusion with gate, source and drain on VSS or VDD, which LVS drops as shorted. The layout fault of the core plants such a dummy again.
+
+Ladder stepped by the logic's reset
+-----------------------------------
+
+With the ladder's COARSE pins driven from the logic's coarse register, reset cleared the register, so the ladder ran at COARSE = 0 until the reset synchroniser released and the register loaded the pin, 152 µs later (whole testbench, tt, 27 °C, schematic, read from its VCD). Each reset then stepped ΔV by 3/7 and restarted the divider's slow settling when cold. The ladder now sees the COARSE pin directly until the first tick, reset included, and the register only from the first tick on. The directed logic test checks coarse_out against COARSE during reset.

@@ -91,6 +91,11 @@ module liarra_logic (
   logic [17:0] baseline;
   logic        opened;
   logic [1:0]  nsel_run;
+  logic [1:0]  coarse_held;
+
+  // the ladder sees the COARSE pin until the first tick, reset included, so
+  // a reset never steps the ladder away from the setting it has settled at
+  assign coarse_out = opened ? coarse_held : coarse;
 
   assign difference = sample - baseline;
   assign partial    = {1'b0, product[63:32]} + (product[0] ? {1'b0, multiplicand} : 33'd0);
@@ -110,7 +115,7 @@ module liarra_logic (
       baseline     <= '0;
       opened       <= 1'b0;
       nsel_run     <= '0;
-      coarse_out   <= '0;
+      coarse_held  <= '0;
       count        <= '0;
       acc          <= '0;
       saturated    <= 1'b0;
@@ -124,11 +129,10 @@ module liarra_logic (
         IDLE: begin
           // A tick sets n and the ladder's coarse setting for the interval
           // it opens, while the closed count is shifted and raised with the
-          // setting it ran with. Until the first tick the ladder follows
-          // COARSE, so it settles before the first interval.
+          // setting it ran with.
           if (tick_edge || !opened) begin
-            nsel_run   <= nsel;
-            coarse_out <= coarse;
+            nsel_run    <= nsel;
+            coarse_held <= coarse;
           end
 
           if (tick_edge) begin

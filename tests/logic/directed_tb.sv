@@ -81,6 +81,7 @@ module directed_tb;
     rst_n = 1'b0;
     tick = 1'b0;
     wait_sys(4);
+    check("coarse_out follows coarse during reset", coarse_out, coarse);
     rst_n = 1'b1;
     wait_sys(4);
     opened = 1'b0;
