@@ -48,14 +48,14 @@ That run voided every command testbench in which a chain transient had stopped a
 
 ## Set-up
 
-The tools are the ones on the chip design machine: ngspice 45, xschem, Verilator, Icarus Verilog, Yosys and Tcl, with the IHP SG13G2 kit under `$PDK_ROOT`. The project also needs the sign-off command `signoff`, which judges every figure against the locked limits in `signoff/liarra.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off.
+The tools are the ones on the chip design machine: ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, Magic, KLayout (with its Python module under `$PYTHON_EXE`), netgen and Tcl, with the IHP SG13G2 kit under `$PDK_ROOT`. The project also needs the sign-off command `signoff`, which judges every figure against the locked limits in `signoff/liarra.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 ```
 make typ     # whole circuit at tt, 1.2 V, 27 °C: CCO frequency and accumulator word after one interval
 make test    # measurement code tests, logic tests in Icarus, design-review block testbenches
 ```
 
-The test command that CI runs is `make check`. It builds every netlist and the logic's simulation views from source, runs `make test`, runs `signoff run signoff/liarra.toml` whole and prints `signoff/pending`.
+The test command that CI runs is `make check`. It builds every netlist, the logic's simulation views and the drawn core with its extraction from source, runs `make test`, runs `signoff run` whole on `signoff/liarra.toml` and on `signoff/liarra_core.toml`, and prints `signoff/pending`.
 
 ## Commands
 
@@ -66,8 +66,8 @@ The test command that CI runs is `make check`. It builds every netlist and the l
 | `make arrhenius CODE=7` | activation-energy fit over -40, 0, 27 and 85 °C; without CODE the trim picks the code |
 | `make mc CORNER=ss VDD=1.08` | rate spread at 27 °C over 30 fixed-seed mismatch samples |
 | `make interval CORNER=tt TEMP=27` | whole circuit over the product's 40 ms interval at one temperature, outside CI (up to two hours at 85 °C) |
-| `make test` | tests of the measurement code, Icarus logic tests, design-review block testbenches |
-| `make signoff` | `signoff run` on the whole configuration, then the pending list |
+| `make test` | tests of the measurement code, Icarus logic tests, design-review block testbenches (divider margins at every coarse setting) |
+| `make signoff` | `signoff run` on both configurations, then the pending list |
 | `make core` | draws liarra_core, runs the kit's KLayout DRC on it, then `signoff run` on `signoff/liarra_core.toml` |
 | `make core-picture` | redraws `doc/liarra_core_layout.png` from the core's GDS |
 | `make dose`, `make logic` | not built yet; each stops with a message |
@@ -76,11 +76,11 @@ CORNER is one of tt, ss and ff. CODE is a fine code from 0 to 15. VDD and TEMP m
 
 ## Operation
 
-The bench supplies IREF (100 nA from VDD), clk_sys (32.768 kHz) and the interval tick (40 ms). The ladder holds its pMOS head current at every coarse setting and sets ΔV = V_G2 - V_G1 by the fine tap, each code 4% above the one below, with code 6 nominal. The fine code is chosen once for each process corner at 1.2 V, as the code whose fitted energy over -40, 0, 27 and 85 °C lies nearest 0.175 eV (procedure `::liarra::chain::trim`).
+The bench supplies IREF (100 nA from VDD), clk_sys (32.768 kHz) and the interval tick (40 ms). Its edges and pins reach the logic's model in the whole-circuit testbenches as digital states. The ladder holds its pMOS head current at every coarse setting and sets ΔV = V_G2 - V_G1 by the fine tap, each code 4% above the one below, with code 6 nominal. The fine code is chosen once for each process corner at 1.2 V, as the code whose fitted energy over -40, 0, 27 and 85 °C lies nearest 0.175 eV (procedure `::liarra::chain::trim`).
 
 The logic samples its Gray counter through a two-flop synchroniser on every clk_sys edge. Each synchronised tick closes an interval. The count updates on the clk_sys edge E and covers the CCO edges in (E_prev - 2 T_sys, E - 2 T_sys]. It saturates at 65535. The count is shifted right by 3 - COARSE bits, raised to n by a serial shift-and-add multiplier, and added into the saturating 76-bit accumulator, which is updated 1, 17 or 49 cycles after E for n = 1, 2 or 4. A tick during a burst sets overrun and is otherwise ignored.
 
-Each accepted tick takes nsel and COARSE for the interval that it opens, and the closed interval's count is shifted and raised with the values taken at its own opening tick. The logic drives the ladder's COARSE pins from the same register (coarse_out), so the ladder and the shift use one setting for a whole interval. Until the first tick after reset, coarse_out follows COARSE, so the ladder settles before the first interval opens. The CCO's rate takes time to settle after the ladder's setting changes, so the interval that follows a change of COARSE is not a clean measure.
+Each accepted tick takes nsel and COARSE for the interval that it opens, and the closed interval's count is shifted and raised with the values taken at its own opening tick. The logic drives the ladder's COARSE pins from the same register (coarse_out), so the ladder and the shift use one setting for a whole interval. During reset and until the first tick, coarse_out is the COARSE pin itself, so a reset never steps the ladder and the ladder settles before the first interval opens. The CCO's rate takes time to settle after the ladder's setting changes, so the interval that follows a change of COARSE is not a clean measure.
 
 A typical trimmed part at 27 °C counts about 1200 edges in 40 ms at COARSE = 3 (the shift keeps lower settings below this), and a part whose trim leaves its rate 8% high counts about 1300. At n = 4 that fast part fills the accumulator after about 12,400 days, and a part running at twice the typical rate after 1050 days. A full accumulator holds its maximum. rst_n clears every register and is released through two flops in each clock domain, so the first two CCO edges after its release are not counted.
 
