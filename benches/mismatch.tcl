@@ -56,16 +56,24 @@ proc devices_below {cells cell path} {
     return $found
 }
 
-# device groups of the table
-proc mismatch_group {name cell} {
-    switch -regexp -- "$cell:$name" {
-        {^liarra_cco:} { return cco }
-        {:xm[ifc]\d+$} - {:xmh$} { return ladder }
-        {:xm(ts|pt|po|t1|t2)$} { return tail }
-        {:xms[12]$} { return sensor }
-        {:xmp[12]$} { return output }
-        {:xm[1-4]} { return loop }
-        default { error "no group for $name in $cell" }
+# device groups of the table; the core's devices go by their gate net,
+# because an extracted core renames its devices
+proc mismatch_group {name cell gate} {
+    if {$cell eq "liarra_cco"} {
+        return cco
+    }
+    if {$cell eq "liarra_ladder"} {
+        switch -regexp -- $name {
+            {^xm(ts|pt|po)$} { return tail }
+            default { return ladder }
+        }
+    }
+    switch -regexp -- $gate {
+        {(^|_)vg[12]$} { return sensor }
+        {(^|_)(id[12]|vdd)$} { return loop }
+        {(^|_)itail$} { return tail }
+        {(^|_)od$} { return output }
+        default { error "no group for $name in $cell, gate $gate" }
     }
 }
 
@@ -169,7 +177,7 @@ foreach entry $devices {
     }
     set current [dict get $figures $path current]
     set sensitivity [expr {([dict get $figures $path rate] - $base) / log(1.01)}]
-    if {abs($sensitivity) < 1e-3} {
+    if {abs($sensitivity) < 0.02} {
         continue
     }
     set model [dict get $entry model]
@@ -180,7 +188,7 @@ foreach entry $devices {
     set area [expr {[dict get $entry width] * [dict get $entry length]}]
     puts [format "%-28s %-13s %9.1f %8.3f %8.1f %+8.3f %7.2f" $path $model $area \
         [expr {1e3 * [dict get $constants threshold] / sqrt($area)}] [expr {abs($gm_over_id)}] $sensitivity $share]
-    dict lappend groups [mismatch_group [dict get $entry name] [dict get $entry cell]] $share
+    dict lappend groups [mismatch_group [dict get $entry name] [dict get $entry cell] [dict get $entry gate]] $share
 }
 
 set shares {}
