@@ -79,10 +79,10 @@ proc ::liarra::chain::quarter_step {text} {
 }
 
 # analog chain with its drive, started by EN at 1 us
-proc ::liarra::chain::deck {title temp vdd code coarse body {ladder_coarse {coarse1 coarse0}}} {
+proc ::liarra::chain::deck {title temp vdd code coarse body {ladder_coarse {coarse1 coarse0}} {enable {0 0 1u 0 1.01u {vdd}}}} {
     variable root
     string map [list @title $title @header [header $temp $vdd] @netlist $::env(SIGNOFF_NETLIST) \
-        @root $root @code $code @coarse $coarse @body $body @ladder_coarse $ladder_coarse] {* @title
+        @root $root @code $code @coarse $coarse @body $body @ladder_coarse $ladder_coarse @enable $enable] {* @title
 @header
 .include @netlist
 .include @root/spice/liarra_analog.spice
@@ -90,7 +90,7 @@ proc ::liarra::chain::deck {title temp vdd code coarse body {ladder_coarse {coar
 
 vsupply vdd 0 {vdd}
 xdrive iref coarse1 coarse0 fine3 fine2 fine1 fine0 vdd 0 liarra_drive coarse=@coarse fine=@code
-ven en_source 0 pwl(0 0 1u 0 1.01u {vdd})
+ven en_source 0 pwl(@enable)
 ren en_source en 10k
 xanalog iref @ladder_coarse fine3 fine2 fine1 fine0 en clkout vdd 0 liarra_analog
 @body
@@ -207,13 +207,21 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycl
     variable root
     variable sys_period
 
-    # ticks in the low half of clk_sys, an interval of whole cycles apart
+    # ticks in the low half of clk_sys, an interval of whole cycles apart; the
+    # first comes six expected CCO periods after reset, so that the ring runs
+    # and the counter's reset has left its synchroniser
     set release [expr {2.25 * $sys_period}]
+    set lead [expr {0.75 + max(12, ceil(2.25 + 6.0 / ([expected_hz $temp] * $sys_period)))}]
     set ticks {}
     for {set index 0} {$index <= [llength $powers]} {incr index} {
-        lappend ticks [expr {(40.75 + $index * $interval_cycles) * $sys_period}]
+        lappend ticks [expr {($lead + $index * $interval_cycles) * $sys_period}]
     }
     set stop [expr {[lindex $ticks end] + 72 * $sys_period}]
+
+    # the ring stops four cycles after the last tick, once the count's window
+    # has closed, because the burst needs clk_sys alone
+    set ring_stop [expr {[lindex $ticks end] + 4 * $sys_period}]
+    set enable [format "0 0 1u 0 1.01u {vdd} %.9g {vdd} %.9g 0" $ring_stop [expr {$ring_stop + 10e-9}]]
 
     # the pins reach the logic as digital states, so they set no analog breakpoints
     set changes [dict create]
@@ -284,7 +292,7 @@ eprvcd d_clk_sys d_tick @high_outputs > @name.vcd
 eprvcd d_clk_sys @low_outputs > @name.low.vcd
 .endc}]
 
-    retry_small_steps $name [deck "whole circuit" $temp $vdd $code $coarse $body {ladder_coarse1 ladder_coarse0}]
+    retry_small_steps $name [deck "whole circuit" $temp $vdd $code $coarse $body {ladder_coarse1 ladder_coarse0} $enable]
     set folder $::env(SIGNOFF_DIR)
     set wave [::liarra::read_wrdata [file join $folder $name.txt] $stop]
     set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] $low $high]
