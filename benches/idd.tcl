@@ -17,8 +17,11 @@ set sys_hz 32768
 set interval_cycles 1311
 set burst_cycles 49
 
-# The logic deck samples this many burst cycles, all in the first squaring,
-# because each clock edge of the standard cells costs tens of seconds of CPU.
+# The logic deck samples the first 4 of the 49 burst cycles, all in the
+# first squaring, with a count of 6 where the product counts about 1000 CCO
+# edges at 27 C. Each clk_sys cycle of the standard cells costs about two
+# minutes of CPU, so logic_burst_fc stands for a short, sparse multiplicand
+# and reads low.
 set burst_sampled 4
 
 proc write_file {path text} {
@@ -57,9 +60,11 @@ set analog [run_deck idd_analog [join [list \
 set analog [::liarra::log_figures $analog {idd_analog_ua cco_hz cco_rise_ns cco_fall_ns first_gate_fc}]
 
 # logic alone, with CLKOUT's edges
+# The standard cells run at reltol = 1e-3, because their start from 0 V took
+# about twice the CPU time at the sign-off 1e-4.
 set logic [run_deck idd_logic [join [list \
     [::liarra::chain::header $temp $vdd] \
-    ".options klu" \
+    ".options klu reltol=1e-3" \
     ".include $stdcells" \
     ".include $logic_netlist" \
     [format ".param ts=2u cco_rise=%.4gn cco_fall=%.4gn burst_sampled=%d" \
@@ -82,6 +87,7 @@ foreach {name value} $analog {
 foreach {name value} $logic {
     puts [format "%s = %.5g" $name $value]
 }
+puts "burst_sampled_cycles = $burst_sampled"
 foreach name {logic_idle_fc logic_burst_fc cco_edges logic_ua} {
     puts [format "interval_%s = %.5g" $name [dict get $result $name]]
 }

@@ -12,11 +12,12 @@
 vlogic logic_supply 0 {vdd}
 
 * The clocks come straight from sources with their edge times, the other
-* pins through 1 kohm and 20 fF of wire. With every pin on a source, the
-* operating point failed on singular noise nodes of the PSP models.
+* pins through 1 kohm and 20 fF of wire. The host's pins switch in 2 ns, so
+* the time step is already short when the clock trees turn over.
+.param pin_edge = 2n
 
-* clk_sys, 20 ns edges, rising at (k - 0.5) ts, still after the sampled burst
-vclk_sys clk_sys 0 pulse(0 {vdd} {ts / 2} 20n 20n {ts / 2 - 20n} {ts} {8 + burst_sampled})
+* clk_sys, rising at (k - 0.5) ts, still after the sampled burst
+vclk_sys clk_sys 0 pulse(0 {vdd} {ts / 2} {pin_edge} {pin_edge} {ts / 2 - pin_edge} {ts} {8 + burst_sampled})
 
 * clk_cco: two edges release the counter's reset, two periods fall in the
 * idle window (one a clk_sys cycle), four more while clk_sys is high, and
@@ -27,13 +28,29 @@ vclk_cco_alone clk_cco cco_idle pulse(0 {vdd} {4.56 * ts} {cco_rise} {cco_fall} 
 
 * reset released before the first clk_sys edge; the tick opens the interval
 * at the fifth edge and closes it at the eighth
-vrst_n rst_source 0 pwl(0 0 {0.3 * ts} 0 {0.3 * ts + 20n} {vdd})
+vrst_n rst_source 0 pwl(0 0 {0.3 * ts} 0 {0.3 * ts + pin_edge} {vdd})
 rrst_n rst_source rst_n 1k
 cpin_rst_n rst_n 0 20f
-vtick tick_source 0 pwl(0 0 {2.2 * ts} 0 {2.2 * ts + 20n} {vdd} {4.47 * ts} {vdd} {4.47 * ts + 20n} 0
-+ {5.2 * ts} 0 {5.2 * ts + 20n} {vdd} {7.2 * ts} {vdd} {7.2 * ts + 20n} 0)
+vtick tick_source 0 pwl(0 0 {2.2 * ts} 0 {2.2 * ts + pin_edge} {vdd} {4.47 * ts} {vdd} {4.47 * ts + pin_edge} 0
++ {5.2 * ts} 0 {5.2 * ts + pin_edge} {vdd} {7.2 * ts} {vdd} {7.2 * ts + pin_edge} 0)
 rtick tick_source tick 1k
 cpin_tick tick 0 20f
+
+* A guide source leads every clock and pin edge by 10 ns, so the time step
+* that meets the edge is at most 1 ns rather than ts / 20. Without it the
+* step collapsed at the second CCO edge, where rst_cco_n is released.
+.param lead = 10n
+vguide_sys guide_sys 0 pulse(0 1 {ts / 2 - lead} 1n 1n {ts / 2 - 1n} {ts} {8 + burst_sampled})
+vguide_release guide_release 0 pulse(0 1 {0.75 * ts - lead} 1n 1n {ts / 2 - 1n} {ts} 2)
+vguide_idle guide_idle 0 pulse(0 1 {2.75 * ts - lead} 1n 1n {ts / 2 - 1n} {ts} 2)
+vguide_alone guide_alone 0 pulse(0 1 {4.56 * ts - lead} 1n 1n {0.05 * ts + cco_rise - 1n} {0.1 * ts} {cco_periods})
+vguide_pins guide_pins 0 pwl(0 0 {0.3 * ts - lead} 0 {0.3 * ts - lead + 1n} 1 {2.2 * ts - lead} 1 {2.2 * ts - lead + 1n} 0
++ {4.47 * ts - lead} 0 {4.47 * ts - lead + 1n} 1 {5.2 * ts - lead} 1 {5.2 * ts - lead + 1n} 0 {7.2 * ts - lead} 0 {7.2 * ts - lead + 1n} 1)
+rguide_sys guide_sys 0 1meg
+rguide_release guide_release 0 1meg
+rguide_idle guide_idle 0 1meg
+rguide_alone guide_alone 0 1meg
+rguide_pins guide_pins 0 1meg
 
 * windows, in clk_sys periods
 .param cco_periods = 4
@@ -167,7 +184,11 @@ cload_coarse_out0 coarse_out0 0 10f
 .control
 set num_threads=1
 save vlogic#branch v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
-tran 2n $&stop 0 $&largest
+* The operating point fails on the PSP models' noise nodes, which are
+* singular in DC, and ngspice's fallbacks then take many minutes. The run
+* starts from 0 V instead, with reset held, and settles long before the
+* first window.
+tran 2n $&stop 0 $&largest uic
 
 * leakage once both clocks have stopped
 meas tran leak_charge integ vlogic#branch from=$&leak_from to=$&leak_to

@@ -72,7 +72,7 @@ Standard-cell logic in ngspice
 
 The Yosys netlist has 1743 cells and 275 flip-flops. Its operating point took about 250 s with KLU, because the PSP noise nodes are singular there and gmin stepping starts, and each clock edge cost about 25 s of CPU in transient at reltol = 1e-3 (smoke deck, logic alone, tt). A 2.5 ms window holds about 300 edges, so the idd testbench cannot finish within 30 minutes in this form. The logic alone drew 0.67 µA over 18 µs and 0.75 µA over two clk_sys cycles at tt, against a budget line of 0.60 µA.
 
-The idd testbench therefore adds terms from two short decks, the analog chain over four CCO periods and the logic alone over a few compressed clk_sys cycles. The analog deck ran in 26 s and gave 0.243 µA at 29.5 kHz with 2.3 ns CLKOUT edges (hand run of the schematic, tt, 27 °C, code 6). The logic deck, with clock buffers, has not finished. Its transient stopped with "timestep too small" a few nanoseconds after a clock edge, 2 to 4 µs into the run, in every one of these attempts (schematic, tt, 27 °C, hand runs):
+The idd testbench therefore adds terms from two short decks, the analog chain over four CCO periods and the logic alone over a few compressed clk_sys cycles. The analog deck ran in 26 s and gave 0.243 µA at 29.5 kHz with 2.3 ns CLKOUT edges (hand run of the schematic, tt, 27 °C, code 6), and 0.237 µA at 27.0 kHz on the present chain (signoff sim, tt, 27 °C). The logic deck, with clock buffers, has not finished. With trtol = 1 its transient stopped with "timestep too small" a few nanoseconds after a clock edge, 2 to 6 µs into the run, in every one of these attempts (schematic, tt, 27 °C, hand runs):
 
 - the sign-off options (gear, reltol = 1e-4, abstol = 1e-15, gmin = 1e-15, trtol = 1) and pins through 10 kΩ stopped at 4.007 µs on tick, after 12.7 minutes of CPU;
 - reltol = 1e-3, abstol = 1e-12 and trtol = 7 stopped at 2.009 µs on rst_n;
@@ -82,7 +82,19 @@ The idd testbench therefore adds terms from two short decks, the analog chain ov
 - pins through 10 kΩ with 1 pF stopped at 4.007 µs on the static pins' node;
 - with sg13g2_buf_1 leaves in the clock trees the run stopped at 6.006 µs on coarse0, after 17 minutes.
 
-The same deck on a netlist without clock buffers ran 19 minutes of CPU without a stop and was ended unfinished, so the sharp edges of the clock trees are the first suspect. This stays open.
+The same deck on a netlist without clock buffers ran 19 minutes of CPU without a stop and was ended unfinished.
+
+With trtol = 0.2 in the sign-off options the operating point became the first obstacle. Dynamic and true gmin stepping and source stepping all fail on the singular noise nodes (node NOI of the PSP model, whose conductance in DC vanishes for a device without current), and ngspice then falls back to a 10 µs transient from 0 V, which had not ended after 10 minutes of CPU. Those minutes were lost before the first clock edge. The deck now starts from 0 V with ``uic`` and reset held, and the host's pins switch in 2 ns instead of 20 ns. These runs followed (schematic, tt, 27 °C, trtol = 0.2, hand runs unless named):
+
+- 20 ns pin edges with the sign-off options: in the transient operating point after 15 minutes of CPU, ended (signoff sim);
+- 2 ns pin edges with the sign-off options: in the transient operating point after 18 minutes, ended;
+- gmin = 1e-12 or rshunt = 1e12 for the operating point alone: gmin stepping failed as before, ended;
+- ``uic`` with a 100 ns supply ramp: 53 ns simulated in 5 minutes, ended;
+- ``uic`` with the supply on at 0 s and the sign-off options: 1.4 ns simulated in 4 minutes, ended;
+- ``uic`` with reltol = 1e-3 (abstol = 1e-15 or 1e-12 gave the same time points): past the power-up in about 4 minutes, then stopped at exactly 3.5 µs on tick, after 670 s of CPU. The step that ended on the second CCO edge's breakpoint was up to ts / 20 = 100 ns long, and Newton failed at every shorter step from there down to 1e-19 s;
+- the same with a guide source that leads every clock and pin edge by 10 ns, so the step that meets an edge is at most 1 ns: passed 3.5 µs and reached @GUIDE@.
+
+At reltol = 1e-3 and trtol = 0.2 a clk_sys rising edge costs about 80 s of CPU and a CCO edge about 25 s, so the 12 clk_sys cycles and 8 CCO periods of the deck are estimated at about 35 minutes, above the 30-minute limit of the testbench. The standard cells run at reltol = 1e-3 because the start from 0 V cost about twice the CPU time at 1e-4. This stays open.
 
 CLKOUT driving the logic's flip-flops directly
 ----------------------------------------------
