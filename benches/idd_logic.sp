@@ -37,8 +37,7 @@ rtick tick_source tick 1k
 cpin_tick tick 0 20f
 
 * A guide source leads every clock and pin edge by 10 ns, so the time step
-* that meets the edge is at most 1 ns rather than ts / 20. Without it the
-* step collapsed at the second CCO edge, where rst_cco_n is released.
+* that meets the edge is at most 1 ns rather than ts / 20.
 .param lead = 10n
 vguide_sys guide_sys 0 pulse(0 1 {ts / 2 - lead} 1n 1n {ts / 2 - 1n} {ts} {8 + burst_sampled})
 vguide_release guide_release 0 pulse(0 1 {0.75 * ts - lead} 1n 1n {ts / 2 - 1n} {ts} 2)

@@ -88,13 +88,16 @@ With trtol = 0.2 in the sign-off options the operating point became the first ob
 
 - 20 ns pin edges with the sign-off options: in the transient operating point after 15 minutes of CPU, ended (signoff sim);
 - 2 ns pin edges with the sign-off options: in the transient operating point after 18 minutes, ended;
-- gmin = 1e-12 or rshunt = 1e12 for the operating point alone: gmin stepping failed as before, ended;
+- gmin = 1e-12 for the operating point alone: gmin stepping failed as before, ended;
+- rshunt = 1e12 for the operating point alone: the same singular noise node at the first iteration, ended;
 - ``uic`` with a 100 ns supply ramp: 53 ns simulated in 5 minutes, ended;
 - ``uic`` with the supply on at 0 s and the sign-off options: 1.4 ns simulated in 4 minutes, ended;
-- ``uic`` with reltol = 1e-3 (abstol = 1e-15 or 1e-12 gave the same time points): past the power-up in about 4 minutes, then stopped at exactly 3.5 µs on tick, after 670 s of CPU. The step that ended on the second CCO edge's breakpoint was up to ts / 20 = 100 ns long, and Newton failed at every shorter step from there down to 1e-19 s;
-- the same with a guide source that leads every clock and pin edge by 10 ns, so the step that meets an edge is at most 1 ns: passed 3.5 µs and reached @GUIDE@.
+- ``uic`` with reltol = 1e-3 (abstol = 1e-15 or 1e-12 gave the same time points): past the power-up in about 4 minutes, then stopped at exactly 3.5 µs on tick, after 670 s of CPU. The step that reached the second CCO edge's breakpoint could be as long as ts / 20 = 100 ns, and Newton failed at every shorter step after it down to 1e-19 s;
+- the same with a guide source that leads every clock and pin edge by 10 ns, so the step that meets an edge is at most 1 ns: passed 3.5 µs without a stop and was ended at 9.52 µs, after 29 minutes of CPU.
 
-At reltol = 1e-3 and trtol = 0.2 a clk_sys rising edge costs about 80 s of CPU and a CCO edge about 25 s, so the 12 clk_sys cycles and 8 CCO periods of the deck are estimated at about 35 minutes, above the 30-minute limit of the testbench. The standard cells run at reltol = 1e-3 because the start from 0 V cost about twice the CPU time at 1e-4. This stays open.
+The same deck without the guide source ran at ff and tt, 85 °C, through signoff sim, and both runs reached the testbench's 30-minute time-out without a stop (analog deck 0.388 µA at 144 kHz at ff and 0.286 µA at 82.3 kHz at tt). One stop in one run at tt, 27 °C therefore does not show that the guide is needed.
+
+At reltol = 1e-3 and trtol = 0.2 each clock edge costs 25 to 80 s of CPU (about 80 s for a clk_sys rising edge and 40 to 50 s for its falling edge), and the power-up about 4 minutes. The deck's 12 clk_sys cycles and 8 CCO periods are therefore estimated at about 45 minutes, above the 30-minute limit of the testbench, and the three idd runs of CI cannot fit in this form. The standard cells run at reltol = 1e-3 because the start from 0 V cost about twice the CPU time at 1e-4. This stays open.
 
 CLKOUT driving the logic's flip-flops directly
 ----------------------------------------------
