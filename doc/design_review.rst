@@ -112,7 +112,7 @@ The whole chain was reviewed once more after it first ran, from its netlists, wa
      - serious
      - The logic's clocks reach the flip-flops through buffers. The idd testbench adds the analog chain's average current and the logic's charge per idle cycle, per burst cycle and in leakage over one 40 ms interval at n = 4.
      - Rows idd and idd_hot, each term printed.
-     - @C3EX
+     - partly: the clock buffers and the testbench exist, but its logic deck cannot finish within the limit, so idd is pending
    * - C4
      - The rate spread came from single 20 µm² mirror units. The ladder's current reaches the rate about four times, and the whole spread was 10.0% on 28 samples against a 12% limit.
      - serious

@@ -65,7 +65,7 @@ Every simulation now runs with trtol = 0.2 beside method = gear, reltol = 1e-4, 
 Run time of the interval testbenches
 ------------------------------------
 
-The whole circuit with d_cosim costs about 1.6 s of CPU a CCO period, about 400 time points a period at tt, 27 °C (whole deck at code 7 with a 10-cycle interval, schematic, 160.7 s for 3.75 ms). The product's 40 ms interval is about 1,100 periods at 27 °C and 3,500 at 85 °C, beyond the 30-minute limit of the whole testbench. The whole testbench therefore runs the 40 ms interval (1311 clk_sys cycles) only below 0 °C, where interval_counts is judged, and an interval of about 200 counts above (219 cycles at 27 °C, 74 at 85 °C). ``make interval`` runs the 40 ms interval at one corner and temperature outside CI. The bench's clk_sys, tick, rst_n, nsel and COARSE reach the logic as digital states from a d_source file, which removed 7% of the time points and 2% of the CPU time (157.0 s for the same deck). The modes testbench keeps three intervals of 72 cycles. With trtol = 0.2 a period costs about 2.2 s and 650 to 700 time points. The whole testbench then took 12 minutes at tt, 27 °C (trim 138 s, 219-cycle interval 567 s, 171 counts) and at ss, -40 °C (trim 300 s, 40 ms interval 405 s, 166 counts), and 20 minutes for the tt corner with its -40 °C point (144 counts), each with count_error and word_error of 0 and no repeated run (signoff sim, schematic). The ff corner at 85 °C is estimated at about 22 minutes and was not run.
+The whole circuit with d_cosim costs about 1.6 s of CPU a CCO period, about 400 time points a period at tt, 27 °C (whole deck at code 7 with a 10-cycle interval, schematic, 160.7 s for 3.75 ms). The product's 40 ms interval is about 1,100 periods at 27 °C and 3,500 at 85 °C, beyond the 30-minute limit of the whole testbench. The whole testbench therefore runs the 40 ms interval (1311 clk_sys cycles) only below 0 °C, where interval_counts is judged, and an interval of about 200 counts above (219 cycles at 27 °C, 74 at 85 °C). ``make interval`` runs the 40 ms interval at one corner and temperature outside CI. The bench's clk_sys, tick, rst_n, nsel and COARSE reach the logic as digital states from a d_source file, which removed 7% of the time points and 2% of the CPU time (157.0 s for the same deck). The modes testbench keeps three intervals of 72 cycles. With trtol = 0.2 a period costs about 2.2 s and 650 to 700 time points. The whole testbench then took 12 minutes at tt, 27 °C (trim 138 s, 219-cycle interval 567 s, 171 counts) and at ss, -40 °C (trim 300 s, 40 ms interval 405 s, 166 counts), and 20 minutes for the tt corner with its -40 °C point (144 counts), each with count_error and word_error of 0 and no repeated run (signoff sim, schematic). The ff corner at 85 °C then took 27 minutes (trim 6 minutes, 74-cycle interval 21 minutes, 180 counts at 79.7 kHz), close to its 30-minute limit, and modes took 17 minutes at tt (signoff sim, extracted core). Two changes shortened both. The first tick now comes six expected CCO periods after reset, at least 12 clk_sys cycles, in place of a fixed 40 cycles that only the cold runs need, and the ring is disabled four cycles after the last tick, once the last count's window has closed, because the burst that follows needs clk_sys alone. Modes then took 12.8 minutes at tt and the whole testbench 12.8 minutes at tt, -40 °C (194 counts), with count_error and word_error of 0 (signoff sim, extracted core).
 
 Standard-cell logic in ngspice
 ------------------------------
