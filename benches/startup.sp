@@ -13,7 +13,9 @@ xclock_gate clk_cco clkout vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(clk_cco)
-tran 0.2u 6m 0 1u
+* the untrimmed part at ss, -40 C runs near 1.15 kHz, so 9 ms holds the
+* eight edges that the measure needs
+tran 0.2u 9m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata clk_cco.txt v(clk_cco)

@@ -123,3 +123,8 @@ Ladder stepped by the logic's reset
 -----------------------------------
 
 With the ladder's COARSE pins driven from the logic's coarse register, reset cleared the register, so the ladder ran at COARSE = 0 until the reset synchroniser released and the register loaded the pin, 152 µs later (whole testbench, tt, 27 °C, schematic, read from its VCD). Each reset then stepped ΔV by 3/7 and restarted the divider's slow settling when cold. The ladder now sees the COARSE pin directly until the first tick, reset included, and the register only from the first tick on. The directed logic test checks coarse_out against COARSE during reset.
+
+Start-up testbench too short for the slowest ring
+-------------------------------------------------
+
+After the mirrors were resized, the untrimmed part at ss, 1.08 V, -40 °C ran at 1.15 kHz (period 0.87 ms), and the start-up testbench's 6 ms held seven rising edges where its measure needs eight, so the row gave no figure (CI run in a clean clone, schematic ladder and ring, extracted core). The testbench now runs 9 ms, and start-up reads 1.36 nominal periods (signoff sim, ss).

@@ -19,4 +19,4 @@ Total, in quadrature                         4.63%
 
 The largest single shares are the sensor devices (1.5% each, 20 µm² of lv pMOS), the ring's input diode (1.4%) and MP1 (1.2%). A relative error of the ladder current reaches the rate about four times (sensitivity -0.65 for each sink unit, +0.34 for each IREF diode), so the ladder units are 200 µm² each in moderate inversion (gm/I_D of 12.8 /V).
 
-The Monte Carlo of the rate testbench at the same corner, before the chain's stop was cured, gave σ/μ = 4.53% over the 27 of 30 samples that finished (mean 11.63 kHz, schematic ladder and ring, extracted core, ``signoff sim`` with 30 fixed seeds). The table's 4.63% agrees with it within the sampling error of 27 samples, about 0.6 points. The Monte Carlo of the sign-off run is the figure of the rows rate_sigma and rate_sigma_stretch.
+The Monte Carlo of the rate testbench at the same corner gave σ/μ = 4.95% over all 30 samples, each of which oscillated (10.76 to 13.15 kHz, mean 11.66 kHz, schematic ladder and ring, extracted core, ``signoff sim`` with the sign-off's 30 fixed seeds and trtol = 0.2). The table's 4.63% agrees with it within the sampling error of 30 samples, about 0.6 points. The Monte Carlo of the sign-off run is the figure of the rows rate_sigma and rate_sigma_stretch.

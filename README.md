@@ -76,7 +76,7 @@ CORNER is one of tt, ss and ff. CODE is a fine code from 0 to 15. VDD and TEMP m
 
 ## Operation
 
-The bench supplies IREF (100 nA from VDD), clk_sys (32.768 kHz) and the interval tick (40 ms). Its edges and pins reach the logic's model in the whole-circuit testbenches as digital states. The ladder holds its pMOS head current at every coarse setting and sets ΔV = V_G2 - V_G1 by the fine tap, each code 4% above the one below, with code 6 nominal. The fine code is chosen once for each process corner at 1.2 V, as the code whose fitted energy over -40, 0, 27 and 85 °C lies nearest 0.175 eV (procedure `::liarra::chain::trim`).
+The bench supplies IREF (100 nA from VDD), clk_sys (32.768 kHz) and the interval tick (40 ms). The ladder holds its pMOS head current at every coarse setting and sets ΔV = V_G2 - V_G1 by the fine tap, each code 4% above the one below, with code 6 nominal. The fine code is chosen once for each process corner at 1.2 V, as the code whose fitted energy over -40, 0, 27 and 85 °C lies nearest 0.175 eV (procedure `::liarra::chain::trim`).
 
 The logic samples its Gray counter through a two-flop synchroniser on every clk_sys edge. Each synchronised tick closes an interval. The count updates on the clk_sys edge E and covers the CCO edges in (E_prev - 2 T_sys, E - 2 T_sys]. It saturates at 65535. The count is shifted right by 3 - COARSE bits, raised to n by a serial shift-and-add multiplier, and added into the saturating 76-bit accumulator, which is updated 1, 17 or 49 cycles after E for n = 1, 2 or 4. A tick during a burst sets overrun and is otherwise ignored.
 
@@ -109,4 +109,4 @@ A typical trimmed part at 27 °C counts about 1200 edges in 40 ms at COARSE = 3 
 | `tcl/` | Arrhenius fit, trim search, waveform readers, error figures |
 | `tests/` | tests of the Tcl code, logic tests, block testbench checks |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design-review table, design failures, results script |
+| `doc/` | design-review table, design failures, crossings, mismatch table, drawn core, results script |
