@@ -10,6 +10,15 @@ proc slurp {path} {
     return $text
 }
 
+# a line of values.csv, whose quoted fields may hold commas
+proc csv_fields {line} {
+    set fields {}
+    foreach {-> quoted plain} [regexp -all -inline {(?:^|,)(?:"([^"]*)"|([^,]*))} $line] {
+        lappend fields [expr {$quoted ne "" ? $quoted : $plain}]
+    }
+    return $fields
+}
+
 # row names in the order of the limits file, which is the table's order
 set names {}
 foreach {-> name} [regexp -all -inline {\[\[spec\]\]\s*\nname\s*=\s*"([^"]+)"} [slurp signoff/liarra.limits.toml]] {
@@ -19,7 +28,7 @@ foreach {-> name} [regexp -all -inline {\[\[spec\]\]\s*\nname\s*=\s*"([^"]+)"} [
 # the netlist each value came from
 set sources [dict create]
 foreach line [lrange [split [string trim [slurp $run/spec/values.csv]] "\n"] 1 end] {
-    lassign [split $line ,] row where value unit netlist
+    lassign [csv_fields $line] row where value unit netlist
     dict set sources $row [dict get {schematic schematic extracted "extracted layout" model model} $netlist]
 }
 

@@ -18,23 +18,23 @@ Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents i
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff run of 2026-12-21 22:27 UTC on commit 926a4df (signoff 1.6c, verdict FAIL), written by doc/results.tcl.
+Figures of the signoff run of 2026-12-22 06:43 UTC on commit e0ddf8e (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| ea | at least 0.154, at most 0.196 |  | eV |  | none | not measured |
-| ea_departure | at most 8 |  | % |  | none | not measured |
-| rate_sigma | at most 0.12 |  |  |  | none | not measured |
-| rate_sigma_stretch | at most 0.06 |  |  |  | none | not measured (stretch) |
-| rate_oscillating | at least 1 |  |  |  | none | not measured |
-| startup | at most 2 | 1.384 | periods | ss | schematic | met on the schematic |
+| ea | at least 0.154, at most 0.196 | 0.17248 | eV | tt | schematic | met on the schematic |
+| ea_departure | at most 8 | 2.499 | % | ss | schematic | met on the schematic |
+| rate_sigma | at most 0.12 | 0.049485 |  | ss temp=27, sigma/mean of 30 samples | schematic | met on the schematic |
+| rate_sigma_stretch | at most 0.06 | 0.049485 |  | ss temp=27, sigma/mean of 30 samples | schematic | met on the schematic (stretch) |
+| rate_oscillating | at least 1 | 1 |  | ss temp=27 sample 1 | schematic | met on the schematic |
+| startup | at most 2 | 1.3581 | periods | ss | schematic | met on the schematic |
 | idd | at most 6 |  | uA |  | none | not measured |
 | idd_hot | at most 10 |  | uA |  | none | not measured (stretch) |
-| function | at most 0 |  | counts |  | none | not measured |
-| function_count | at most 1 |  | counts |  | none | not measured |
-| interval_counts | at least 100 |  | counts |  | none | not measured |
-| function_modes | at most 0 |  | counts |  | none | not measured |
-| function_modes_count | at most 1 |  | counts |  | none | not measured |
+| function | at most 0 | 0 | counts | tt | schematic | met on the schematic |
+| function_count | at most 1 | 0 | counts | tt | schematic | met on the schematic |
+| interval_counts | at least 100 | 179 | counts | ff temp=-40 | schematic | met on the schematic |
+| function_modes | at most 0 | 0 | counts | tt | schematic | met on the schematic |
+| function_modes_count | at most 1 | 0 | counts | tt | schematic | met on the schematic |
 | dose_ea | at least 0.595, at most 0.805 |  | eV |  | none | not measured |
 | model_agreement | at most 5 |  | % |  | none | not measured |
 | logic_bench | at most 0 |  | failures |  | none | not measured |
@@ -44,7 +44,7 @@ Figures of the signoff run of 2026-12-21 22:27 UTC on commit 926a4df (signoff 1.
 | flow_hold | at least 0 |  | ns |  | none | not measured |
 <!-- results: end -->
 
-That run voided every command testbench in which a chain transient had stopped and been repeated with a smaller time step, because the repetition was reported in the testbench's output. Their figures, all from the schematic, were these. Arrhenius: 0.178 eV with a 1.6% departure at tt (code 7), 0.178 eV and 2.5% at ss (code 1), 0.180 eV and 0.6% at ff (code 14). Whole circuit at -40 °C: 144, 166 and 138 counts at tt, ss and ff, each with count_error and word_error of 0. The repetition is now written to a log of its own. Rows not met, and parts not built yet, are listed in `signoff/pending` with their best figure and reason.
+That run is CI's run in a clean clone, which took 33.5 minutes of wall time on 8 cores. Its rows simulate the schematic ladder and ring with the extracted core, which signoff labels as the schematic because not every block is drawn. No chain transient in it was repeated (repeated_runs = 0 in every whole, modes and Arrhenius run). The core's own configuration, `signoff/liarra_core.toml`, passed DRC, LVS and core_ea on the extracted layout in the same run, with 0.1784, 0.1704 and 0.1772 eV at tt, ss and ff (SIGNOFF PASS). The supply-current testbench cannot finish its standard-cell logic deck within its limit, so idd is not measured. That row and the parts not built yet are listed in `signoff/pending` with their reasons.
 
 ## Set-up
 
