@@ -9,7 +9,7 @@ CORE_FINGERS := build/extracted/liarra_core_fingers.spice
 # the models configuration simulates the extracted core, its fingers merged
 build: $(CORE_FINGERS)
 
-$(CORE_FINGERS): $(CORE_GDS) $(NETLISTS) layout/merge_fingers.tcl
+$(CORE_FINGERS): $(CORE_GDS) $(NETLISTS) layout/merge_fingers.tcl tcl/waves.tcl
 	signoff extract signoff/liarra_core.toml liarra_core
 	tclsh layout/merge_fingers.tcl build/extracted/liarra_core.spice $@
 

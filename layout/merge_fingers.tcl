@@ -2,16 +2,7 @@
 # about five times slower. Fingers in parallel become one device with ng
 # fingers here, and shorted dummies are dropped.
 
-proc value {text} {
-    set scale {meg 1e6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
-    foreach {suffix factor} $scale {
-        if {[regexp -nocase "^(\[-+0-9.eE\]+)$suffix\$" $text - number]} {
-            return [expr {$number * $factor}]
-        }
-    }
-    if {![string is double -strict $text]} {error "not a number: $text"}
-    return $text
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl waves.tcl]
 
 lassign $argv source target
 set channel [open $source r]
@@ -48,13 +39,13 @@ foreach line $lines {
         lassign [list $source $drain] drain source
         dict with size {lassign [list $as $ad $ps $pd] ad as pd ps}
     }
-    set key [list $drain $gate $source $bulk $model [value [dict get $size l]] [value [dict get $size w]]]
+    set key [list $drain $gate $source $bulk $model [::liarra::spice_number [dict get $size l]] [::liarra::spice_number [dict get $size w]]]
     if {![dict exists $groups $key]} {
         dict set groups $key [dict create count 0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
     }
     dict with groups $key {
         incr count
-        foreach name {ad as pd ps} {set $name [expr {[set $name] + [value [dict get $size $name]]}]}
+        foreach name {ad as pd ps} {set $name [expr {[set $name] + [::liarra::spice_number [dict get $size $name]]}]}
     }
 }
 
