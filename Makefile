@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 CORNER ?= tt
 
-.PHONY: all build netlists typ interval rate arrhenius mc test unit review signoff check core dose logic
+.PHONY: all build netlists typ interval idd idd-transistors rate arrhenius mc test unit review signoff check core dose logic
 
 all: build
 
@@ -42,6 +42,15 @@ typ: build
 interval: build
 	@tclsh tcl/arguments.tcl CORNER=$(CORNER) TEMP=$(or $(TEMP),27)
 	$(SIM) interval --corner $(CORNER) --at temp=$(or $(TEMP),27) | tee build/interval.txt | grep -E '^interval|count|freq_khz|acc_word|repeated'
+
+# supply current at one corner, and its logic windows on transistors (about 40 minutes, not part of CI)
+idd: build
+	@tclsh tcl/arguments.tcl CORNER=$(CORNER) TEMP=$(or $(TEMP),27)
+	$(SIM) idd --corner $(CORNER) --at temp=$(or $(TEMP),27) | tee build/idd.txt | grep -E '^idd|_ua|_fc|cco_hz'
+
+idd-transistors: build
+	@tclsh tcl/arguments.tcl CORNER=$(CORNER) TEMP=$(or $(TEMP),27)
+	$(SIM) idd_transistors --corner $(CORNER) --at temp=$(or $(TEMP),27) | tee build/idd_transistors.txt | grep -E '^idd|_ua|_fc|cco_hz'
 
 rate: netlists
 	@tclsh tcl/arguments.tcl CORNER=$(CORNER) $(if $(CODE),CODE=$(CODE)) $(if $(VDD),VDD=$(VDD)) $(if $(TEMP),TEMP=$(TEMP))

@@ -2,9 +2,19 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl liarra.tcl]
 source [file join $root tcl chain.tcl]
 
-# the logic as standard cells; the routed netlist takes this place
+# The logic's charges come from each cell type's own transient and one
+# interval's toggles, or with the argument "transistors" from short windows
+# of the whole netlist on transistors, about 30 minutes of CPU.
+set method [expr {$argc > 0 ? [lindex $argv 0] : "cells"}]
+if {$method ni {cells transistors}} {
+    error "idd: method '$method' is neither cells nor transistors"
+}
+
+# the logic as gates and as standard cells; the routed netlist takes this place
+set gates [file join $root build logic liarra_logic_gates.v]
 set logic_netlist [file join $root build logic liarra_logic.spice]
-set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
+set stdcell_spice [file join $stdcells spice sg13g2_stdcell.spice]
 
 set temp $env(SIGNOFF_TEMP)
 set vdd $env(SIGNOFF_VDD)
@@ -17,63 +27,91 @@ set sys_hz 32768
 set interval_cycles 1311
 set burst_cycles 49
 
-# The logic deck samples the first 4 of the 49 burst cycles, all in the
-# first squaring, with a count of 6 where the product counts about 1000 CCO
-# edges at 27 C. Each clk_sys cycle of the standard cells costs about two
-# minutes of CPU, so logic_burst_fc stands for a short, sparse multiplicand
-# and reads low.
-set burst_sampled 4
+# host load on each output of the logic
+set port_load_f 10e-15
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
-proc run_deck {name setup} {
-    global root folder
-    write_file [file join $folder ${name}_setup.spice] $setup
-    set channel [open [file join $root benches $name.sp] r]
-    set text [read $channel]
-    close $channel
-    set start [clock milliseconds]
-    set output [::liarra::chain::run $name $text]
-    puts [format "%s_wall_s = %.0f" $name [expr {([clock milliseconds] - $start) / 1e3}]]
-    return $output
-}
-
-if {![file readable $logic_netlist]} {
-    error "no logic netlist at $logic_netlist: run make logic-cells"
+foreach path [list $gates $logic_netlist] {
+    if {![file readable $path]} {
+        error "no logic netlist at $path: run make logic-cells"
+    }
 }
 puts "fine_code = $code"
 
-# analog chain, a few CCO periods after it settles
-set periods 4
-set stop [expr {1e-6 + ($periods + 6) / (0.6 * [::liarra::chain::expected_hz $temp])}]
-set analog [run_deck idd_analog [join [list \
-    [::liarra::chain::header $temp $vdd] \
-    ".include $env(SIGNOFF_NETLIST)" \
-    ".include [file join $root spice liarra_analog.spice]" \
-    ".include [file join $root benches drive.spice]" \
-    ".include $stdcells" \
-    ".param code=$code coarse=$coarse periods=$periods tstop=$stop"] "\n"]]
-set analog [::liarra::log_figures $analog {idd_analog_ua cco_hz cco_rise_ns cco_fall_ns first_gate_fc}]
+# analog chain with the logic's first gate on CLKOUT
+set analog [::liarra::chain::idd_analog $temp $vdd $code $coarse]
 
-# logic alone, with CLKOUT's edges
-# The standard cells run at reltol = 1e-3, because their start from 0 V took
-# about twice the CPU time at the sign-off 1e-4.
-set logic [run_deck idd_logic [join [list \
-    [::liarra::chain::header $temp $vdd] \
-    ".options klu reltol=1e-3" \
-    ".include $stdcells" \
-    ".include $logic_netlist" \
-    [format ".param ts=2u cco_rise=%.4gn cco_fall=%.4gn burst_sampled=%d" \
-        [dict get $analog cco_rise_ns] [dict get $analog cco_fall_ns] $burst_sampled]] "\n"]]
-set logic [::liarra::log_figures $logic {logic_leak_ua logic_sys_fc logic_cco_fc logic_burst_fc burst_count}]
+if {$method eq "cells"} {
+    # each cell's charges at this corner
+    set cells [::liarra::chain::run_bench idd_cells [join [list \
+        [::liarra::chain::header $temp $vdd] \
+        ".include $stdcell_spice"] "\n"]]
+    set cell_load_f [dict get [::liarra::log_figures $cells cell_load_f] cell_load_f]
+    set table [::liarra::cell_table [file join $folder idd_cells.txt] $vdd $cell_load_f]
 
-# the burst must raise the count that the deck's CCO edges gave
-if {[dict get $logic burst_count] != 6} {
-    error "the logic counted [dict get $logic burst_count] CCO edges where the deck gave 6"
+    # one interval of the gate-level logic with the CCO at the chain's rate
+    set here [pwd]
+    cd $folder
+    set verilog [file join $stdcells verilog]
+    exec iverilog -g2012 -o idd_activity.vvp [file join $verilog sg13g2_udp.v] \
+        [file join $verilog sg13g2_stdcell.v] [file join $root benches idd_activity.sv] $gates \
+        >& idd_activity_build.log
+    set activity_log [exec vvp -n idd_activity.vvp +cco_hz=[dict get $analog cco_hz] +dump=idd_activity.vcd 2>@1]
+    cd $here
+    set events [::liarra::log_figures $activity_log {burst_from_ns burst_to_ns interval_count acc_step dump_cycles}]
+    if {[dict get $events dump_cycles] != $interval_cycles} {
+        error "the activity dump holds [dict get $events dump_cycles] cycles, not $interval_cycles"
+    }
+    set expected_count [expr {round([dict get $analog cco_hz] * $interval_cycles / double($sys_hz))}]
+    if {abs([dict get $events interval_count] - $expected_count) > 2} {
+        error "the logic counted [dict get $events interval_count] CCO edges where the interval holds $expected_count"
+    }
+    if {[dict get $events acc_step] != [dict get $events interval_count] ** 4} {
+        error "the accumulator stepped by [dict get $events acc_step], not the count to the power 4"
+    }
+
+    set charge [::liarra::activity_charge [file join $folder idd_activity.vcd] \
+        [::liarra::gate_netlist $gates] $table $vdd $port_load_f \
+        [expr {round([dict get $events burst_from_ns] * 1000)}] \
+        [expr {round([dict get $events burst_to_ns] * 1000)}]]
+    set span_ns [expr {([dict get $charge last_ps] - [dict get $charge first_ps]) / 1e3}]
+    if {$span_ns < ($interval_cycles - 1) * 1e9 / $sys_hz} {
+        error "the activity dump spans $span_ns ns, short of the interval"
+    }
+    if {[dict get $charge burst_edges] != $burst_cycles} {
+        error "the burst held [dict get $charge burst_edges] clk_sys cycles, not $burst_cycles"
+    }
+    if {[dict get $charge sys_edges] + $burst_cycles != $interval_cycles} {
+        error "the dump held [dict get $charge sys_edges] idle cycles, not [expr {$interval_cycles - $burst_cycles}]"
+    }
+    set logic [dict create \
+        logic_leak_ua [expr {[dict get $charge leak_a] * 1e6}] \
+        logic_sys_fc [expr {[dict get $charge sys_c] / [dict get $charge sys_edges] * 1e15}] \
+        logic_cco_fc [expr {[dict get $charge cco_c] / [dict get $charge cco_edges] * 1e15}] \
+        logic_burst_fc [expr {[dict get $charge burst_c] / $burst_cycles * 1e15}]]
+} else {
+    # The logic deck samples the first 4 of the 49 burst cycles, all in the
+    # first squaring, with a count of 6 where the product counts about 1000 CCO
+    # edges at 27 C, so logic_burst_fc stands for a short, sparse multiplicand
+    # and reads low.
+    set burst_sampled 4
+
+    # logic alone, with CLKOUT's edges
+    # The standard cells run at reltol = 1e-3, because their start from 0 V took
+    # about twice the CPU time at the sign-off 1e-4, and at trtol = 7, the only
+    # setting with which this deck ran to its end (0.2 and 1 stopped on rst_n).
+    set logic [::liarra::chain::run_bench idd_logic [join [list \
+        [::liarra::chain::header $temp $vdd] \
+        ".options klu reltol=1e-3 trtol=7" \
+        ".include $stdcell_spice" \
+        ".include $logic_netlist" \
+        [format ".param ts=2u cco_rise=%.4gn cco_fall=%.4gn burst_sampled=%d" \
+            [dict get $analog cco_rise_ns] [dict get $analog cco_fall_ns] $burst_sampled]] "\n"]]
+    set logic [::liarra::log_figures $logic {logic_leak_ua logic_sys_fc logic_cco_fc logic_burst_fc burst_count}]
+
+    # the burst must raise the count that the deck's CCO edges gave
+    if {[dict get $logic burst_count] != 6} {
+        error "the logic counted [dict get $logic burst_count] CCO edges where the deck gave 6"
+    }
 }
 
 set terms [dict merge [dict remove $analog cco_rise_ns cco_fall_ns first_gate_fc] \
@@ -84,10 +122,16 @@ set result [::liarra::idd_combine $terms]
 foreach {name value} $analog {
     puts [format "%s = %.5g" $name $value]
 }
+if {$method eq "cells"} {
+    puts "interval_count = [expr {int([dict get $events interval_count])}]"
+    puts "unattributed_toggles = [dict get $charge unattributed]"
+    puts "substituted_arcs = [dict get $charge substituted]"
+} else {
+    puts "burst_sampled_cycles = $burst_sampled"
+}
 foreach {name value} $logic {
     puts [format "%s = %.5g" $name $value]
 }
-puts "burst_sampled_cycles = $burst_sampled"
 foreach name {logic_idle_fc logic_burst_fc cco_edges logic_ua} {
     puts [format "interval_%s = %.5g" $name [dict get $result $name]]
 }

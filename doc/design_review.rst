@@ -58,9 +58,9 @@ The architecture was reviewed once before any design work, by reading and hand c
    * - B2
      - The idd testbench does not fit its CPU time. Four runs of 13,000 transistors over 5 ms exceed signoff's time-out.
      - serious
-     - The burst takes at most 64 cycles, the idd window is about 2.5 ms with a short first interval, the testbench sets a measured ``minutes``, and the stretch row runs at tt and ff only.
-     - The recorded CPU time of each idd run in the results.
-     - no: the idd testbench does not finish within the run limit yet
+     - The burst takes at most 64 cycles. The idd testbench takes the logic's charge from each cell type's own transistor transient at the run's corner and the toggles of one 40 ms interval of the gate-level netlist, which takes about 3 minutes. The stretch row runs at tt and ff only.
+     - The recorded wall time of each idd run in the results, and the comparison with the logic's windows on transistors in the design failures (``make idd-transistors``).
+     - yes
    * - B3
      - The CCO buffer's crowbar current is eight times its budget, because a starved stage gives edges of about 6.7 µs into the first unstarved gate.
      - moderate
@@ -110,9 +110,9 @@ The whole chain was reviewed once more after it first ran, from its netlists, wa
    * - C3
      - One continuous window of standard-cell logic costs over an hour, and the unbuffered clocks set 1.3 µA of the logic's 1.59 µA.
      - serious
-     - The logic's clocks reach the flip-flops through buffers. The idd testbench adds the analog chain's average current and the logic's charge per idle cycle, per burst cycle and in leakage over one 40 ms interval at n = 4.
+     - The logic's clocks reach the flip-flops through buffers. The idd testbench adds the analog chain's average current and the logic's charge per idle cycle, per CCO period, per burst cycle and in leakage over one 40 ms interval at n = 4. The logic's charges come from a transient of each standard-cell type on transistors at the run's corner and the toggles of one interval of the gate-level netlist in Icarus, because a window of the whole netlist on transistors took 31 to 38 minutes of CPU.
      - Rows idd and idd_hot, each term printed.
-     - partly: the clock buffers and the testbench exist, but its logic deck cannot finish within the limit, so idd is pending
+     - yes
    * - C4
      - The rate spread came from single 20 µm² mirror units. The ladder's current reaches the rate about four times, and the whole spread was 10.0% on 28 samples against a 12% limit.
      - serious

@@ -97,7 +97,24 @@ With trtol = 0.2 in the sign-off options the operating point became the first ob
 
 The same deck without the guide source ran at ff and tt, 85 °C, through signoff sim, and both runs reached the testbench's 30-minute time-out without a stop (analog deck 0.388 µA at 144 kHz at ff and 0.286 µA at 82.3 kHz at tt). One stop in one run at tt, 27 °C therefore does not show that the guide is needed.
 
-At reltol = 1e-3 and trtol = 0.2 each clock edge costs 25 to 80 s of CPU (about 80 s for a clk_sys rising edge and 40 to 50 s for its falling edge), and the power-up about 4 minutes. The deck's 12 clk_sys cycles and 8 CCO periods are therefore estimated at about 45 minutes, above the 30-minute limit of the testbench, and the three idd runs of CI cannot fit in this form. The standard cells run at reltol = 1e-3 because the start from 0 V cost about twice the CPU time at 1e-4. This stays open.
+At reltol = 1e-3 and trtol = 0.2 each clock edge costs 25 to 80 s of CPU (about 80 s for a clk_sys rising edge and 40 to 50 s for its falling edge), and the power-up about 4 minutes. The deck's 12 clk_sys cycles and 8 CCO periods are therefore estimated at about 45 minutes, above the 30-minute limit of the testbench, and the three idd runs of CI cannot fit in this form. The standard cells run at reltol = 1e-3 because the start from 0 V cost about twice the CPU time at 1e-4.
+
+Three full runs of that deck then compared trtol alone (hand runs, schematic, tt, 27 °C, reltol = 1e-3, guide source in place):
+
+- trtol = 0.2 stopped at 15.0 µs on rst_n with "timestep too small" after 38.4 minutes of CPU, with 6272 fC per idle clk_sys cycle and 577 fC per CCO period already measured;
+- trtol = 1 stopped at 17.0 µs on rst_n after 31.5 minutes;
+- trtol = 7 ran to its end in 30.8 minutes with 2109 time points and gave 5995 fC per idle clk_sys cycle, 529 fC per CCO period, 6376 fC per sampled burst cycle and 0.268 µA of leakage.
+
+The run at trtol = 7 still cost about as much CPU as the runs that stopped, because its longer steps took more Newton iterations each. No setting brings a window of the whole netlist within the 15 minutes of the idd testbench. The deck now runs at trtol = 7 as a cross-check outside CI (``make idd-transistors``).
+
+Supply current from cell charges
+--------------------------------
+
+The idd testbench takes the logic's charge from two parts. A deck of one cell of each of the 27 standard-cell types drives their inputs with single edges in 20 µs slots and gives, at the run's corner, each type's leakage, each pin's capacitance and each input edge's own charge, split by direction and by whether the output moved (113 s of CPU at tt, 27 °C). Icarus then runs one 40 ms interval of the gate-level netlist at n = 4 with the CCO at the analog deck's rate, and each toggle draws its pins' and the host's load and its cell's charge. The cell deck first used 20 ns slots, and the leakage then read up to 50 times high, because internal nodes of series stacks keep charging for microseconds after an edge. A rising input returns charge to the cell's supply in 75 of the 131 rise arcs, and its fall draws it back.
+
+At tt, 27 °C this gave 6536 fC per idle clk_sys cycle, 574 fC per CCO period and 0.273 µA of leakage, against 5995 fC, 529 fC and 0.268 µA from the whole netlist on transistors above, and 8155 fC per burst cycle with the interval's count of 1081 as multiplicand (signoff sim, schematic chain, idd testbench). The toggles come from zero-delay cell models, so glitches in the adders are not counted and the burst may read low. Two inputs of one cell that move in the same step are charged as single edges, the output's move going to the first that can make it (828 such arcs in the interval). The supply current was 0.742 µA against the 6 µA limit, with 0.237 µA in the analog chain, and the run took 3 minutes. The whole netlist's windows on transistors, combined the same way, gave 0.717 µA (``make idd-transistors``, signoff sim, 35 minutes).
+
+At ff, 85 °C the same testbench gave 14.91 µA against the 10 µA of the stretch row idd_hot, with 0.388 µA in the analog chain and 14.15 µA of leakage in the 1810 standard cells, about 52 times their leakage at tt, 27 °C (signoff sim, schematic chain with the extracted core). The switching charge grew only by a quarter. Meeting the stretch row needs fewer cells or a supply that is cut from the multiplier and the adder between bursts, and this stays open.
 
 CLKOUT driving the logic's flip-flops directly
 ----------------------------------------------

@@ -52,6 +52,36 @@ proc ::liarra::chain::run {name text} {
     return $output
 }
 
+# a testbench deck of benches/ with the setup include that it reads
+proc ::liarra::chain::run_bench {name setup} {
+    variable root
+    set channel [open [file join $::env(SIGNOFF_DIR) ${name}_setup.spice] w]
+    puts $channel $setup
+    close $channel
+    set text [::liarra::read_text [file join $root benches $name.sp] deck]
+    set start [clock milliseconds]
+    set output [run $name $text]
+    puts [format "%s_wall_s = %.0f" $name [expr {([clock milliseconds] - $start) / 1e3}]]
+    return $output
+}
+
+# the analog chain's average current a few CCO periods after it settles,
+# with the logic's first gate on CLKOUT
+proc ::liarra::chain::idd_analog {temp vdd code coarse} {
+    variable root
+    set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set periods 4
+    set stop [expr {1e-6 + ($periods + 6) / (0.6 * [expected_hz $temp])}]
+    set output [run_bench idd_analog [join [list \
+        [header $temp $vdd] \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $root spice liarra_analog.spice]" \
+        ".include [file join $root benches drive.spice]" \
+        ".include $stdcells" \
+        ".param code=$code coarse=$coarse periods=$periods tstop=$stop"] "\n"]]
+    ::liarra::log_figures $output {idd_analog_ua cco_hz cco_rise_ns cco_fall_ns first_gate_fc}
+}
+
 # ngspice can stop with a collapsing time step at the onset of a fast edge;
 # the run is made once more with a quarter of the largest step, and counted
 proc ::liarra::chain::retry_small_steps {name text} {
@@ -106,6 +136,7 @@ proc ::liarra::chain::expected_hz {temp} {
 # CCO frequency of the chain; runs longer while too few edges are seen
 proc ::liarra::chain::frequency {temp vdd code {coarse 3}} {
     variable frequencies
+    variable repeated
     set key [list $temp $vdd $code $coarse]
     if {[dict exists $frequencies $key]} {
         return [dict get $frequencies $key]
@@ -124,18 +155,103 @@ set wr_singlescale
 set wr_vecnames
 wrdata @name.txt v(clkout)
 .endc}]
-        retry_small_steps $name [deck "chain rate" $temp $vdd $code $coarse $body]
+        set text [deck "chain rate" $temp $vdd $code $coarse $body]
+        set memo [memo_path $text]
+        if {[memo_read $memo $name frequency]} {
+            dict set frequencies $key $frequency
+            return $frequency
+        }
+        set before $repeated
+        retry_small_steps $name $text
         set wave [::liarra::read_wrdata [file join $::env(SIGNOFF_DIR) $name.txt] $stop]
         set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] \
             [expr {0.3 * $vdd}] [expr {0.7 * $vdd}]]
         if {[llength $edges] >= 6} {
             set frequency [::liarra::edge_frequency $edges 2]
+            memo_write $memo $frequency [expr {$repeated - $before}]
             dict set frequencies $key $frequency
             return $frequency
         }
         set periods [expr {$periods * 4}]
     }
     error "chain at $temp C, $vdd V, code $code: [llength $edges] edges in $stop s"
+}
+
+# Memo of chain frequencies. The trim runs the same rate decks in the
+# Arrhenius, whole and modes testbenches of one corner, so a frequency is
+# kept in build/memo under the MD5 of the deck's text, in which each
+# included file stands as the MD5 of its own text, found the same way (the
+# kit's model files too; its compiled OSDI models are not keyed). A memo
+# holds the frequency and how many of its runs were repeated, and a
+# testbench that reads it counts those repeats as its own.
+namespace eval ::liarra::chain {
+    variable file_keys [dict create]
+}
+
+proc ::liarra::chain::memo_path {text} {
+    variable root
+    file join $root build memo [content_key $text $::env(SIGNOFF_DIR) 0].txt
+}
+
+proc ::liarra::chain::content_key {text folder depth} {
+    variable file_keys
+    if {$depth > 8} {
+        error "memo: includes nested more than 8 deep under $folder"
+    }
+    set keyed ""
+    foreach line [split $text "\n"] {
+        # a .lib line with a path and a section includes; one with a name alone opens a section
+        if {[regexp -nocase {^\s*\.(include|inc|lib)\s+['"]?([^\s'"]+)['"]?(.*)$} $line -> kind path rest]
+            && !([string equal -nocase $kind lib] && [string trim $rest] eq "")} {
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file join $folder $path]
+            }
+            set path [file normalize $path]
+            if {![dict exists $file_keys $path]} {
+                if {![file readable $path]} {
+                    error "memo: included file $path cannot be read"
+                }
+                set channel [open $path r]
+                set inner [read $channel]
+                close $channel
+                # a library that includes its own sections stands as its path there
+                dict set file_keys $path $path
+                dict set file_keys $path [content_key $inner [file dirname $path] [expr {$depth + 1}]]
+            }
+            set line ".$kind [dict get $file_keys $path]$rest"
+        }
+        append keyed $line "\n"
+    }
+    lindex [exec md5sum << $keyed] 0
+}
+
+proc ::liarra::chain::memo_read {memo name frequency_name} {
+    variable repeated
+    upvar 1 $frequency_name frequency
+    if {![file readable $memo]} {
+        return 0
+    }
+    set channel [open $memo r]
+    set fields [read $channel]
+    close $channel
+    if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
+        || ![string is integer -strict [lindex $fields 1]]} {
+        error "memo $memo is not a frequency and a count of repeated runs: '$fields'"
+    }
+    lassign $fields frequency again
+    incr repeated $again
+    puts "$name: [format %.6g $frequency] Hz from the memo [file tail $memo]"
+    return 1
+}
+
+# written whole under a private name and renamed, as testbenches run at once
+proc ::liarra::chain::memo_write {memo frequency again} {
+    file mkdir [file dirname $memo]
+    set part "$memo.[pid]"
+    set channel [open $part w]
+    puts $channel [list [format %.12g $frequency] $again]
+    close $channel
+    file rename -force $part $memo
 }
 
 proc ::liarra::chain::energy {vdd code {coarse 3}} {

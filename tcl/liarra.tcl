@@ -1,5 +1,5 @@
 set dir [file dirname [file normalize [info script]]]
-foreach part {worst arrhenius trim waves figures mismatch idd} {
+foreach part {worst arrhenius trim waves figures mismatch idd cells activity} {
     source [file join $dir $part.tcl]
 }
 unset dir part

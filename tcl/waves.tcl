@@ -110,15 +110,21 @@ proc ::liarra::edges_between {edges start stop} {
     return $count
 }
 
-# value changes of a VCD file as a dict of signal name to a list of time and
-# value pairs; times in seconds, vector values as integers
-proc ::liarra::read_vcd {path} {
+# a whole file, named by what it holds in the error when it is missing
+proc ::liarra::read_text {path what} {
     if {![file readable $path]} {
-        error "vcd $path: no such file"
+        error "$what $path: no such file"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# value changes of a VCD file as a dict of signal name to a list of time and
+# value pairs; times in seconds, vector values as integers
+proc ::liarra::read_vcd {path} {
+    set text [read_text $path vcd]
     if {![regexp {\$enddefinitions} $text]} {
         error "vcd $path: no end of definitions"
     }
