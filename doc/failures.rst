@@ -67,6 +67,8 @@ Run time of the interval testbenches
 
 The whole circuit with d_cosim costs about 1.6 s of CPU a CCO period, about 400 time points a period at tt, 27 °C (whole deck at code 7 with a 10-cycle interval, schematic, 160.7 s for 3.75 ms). The product's 40 ms interval is about 1,100 periods at 27 °C and 3,500 at 85 °C, beyond the 30-minute limit of the whole testbench. The whole testbench therefore runs the 40 ms interval (1311 clk_sys cycles) only below 0 °C, where interval_counts is judged, and an interval of about 200 counts above (219 cycles at 27 °C, 74 at 85 °C). ``make interval`` runs the 40 ms interval at one corner and temperature outside CI. The bench's clk_sys, tick, rst_n, nsel and COARSE reach the logic as digital states from a d_source file, which removed 7% of the time points and 2% of the CPU time (157.0 s for the same deck). The modes testbench keeps three intervals of 72 cycles. With trtol = 0.2 a period costs about 2.2 s and 650 to 700 time points. The whole testbench then took 12 minutes at tt, 27 °C (trim 138 s, 219-cycle interval 567 s, 171 counts) and at ss, -40 °C (trim 300 s, 40 ms interval 405 s, 166 counts), and 20 minutes for the tt corner with its -40 °C point (144 counts), each with count_error and word_error of 0 and no repeated run (signoff sim, schematic). The ff corner at 85 °C then took 27 minutes (trim 6 minutes, 74-cycle interval 21 minutes, 180 counts at 79.7 kHz), close to its 30-minute limit, and modes took 17 minutes at tt (signoff sim, extracted core). Two changes shortened both. The first tick now comes six expected CCO periods after reset, at least 12 clk_sys cycles, in place of a fixed 40 cycles that only the cold runs need, and the ring is disabled four cycles after the last tick, once the last count's window has closed, because the burst that follows needs clk_sys alone. Modes then took 12.8 minutes at tt and the whole testbench 12.8 minutes at tt, -40 °C (194 counts), with count_error and word_error of 0 (signoff sim, extracted core).
 
+The trim runs the same rate decks in the Arrhenius, whole and modes testbenches of one corner. Each frequency is therefore kept in build/memo under the MD5 of its deck, in which every included file stands as the MD5 of its own text, and a testbench that finds its deck there does not run it again but counts the memo's repeated runs as its own. The kit's compiled device models are not part of the key. The rate testbench's transient is 1 ms instead of 3 ms, about 25 periods at ss, 1.08 V, 27 °C, where the spread is judged.
+
 Standard-cell logic in ngspice
 ------------------------------
 
@@ -114,7 +116,7 @@ The idd testbench takes the logic's charge from two parts. A deck of one cell of
 
 At tt, 27 °C this gave 6536 fC per idle clk_sys cycle, 574 fC per CCO period and 0.273 µA of leakage, against 5995 fC, 529 fC and 0.268 µA from the whole netlist on transistors above, and 8155 fC per burst cycle with the interval's count of 1081 as multiplicand (signoff sim, schematic chain, idd testbench). The toggles come from zero-delay cell models, so glitches in the adders are not counted and the burst may read low. Two inputs of one cell that move in the same step are charged as single edges, the output's move going to the first that can make it (828 such arcs in the interval). The supply current was 0.742 µA against the 6 µA limit, with 0.237 µA in the analog chain, and the run took 3 minutes. The whole netlist's windows on transistors, combined the same way, gave 0.717 µA (``make idd-transistors``, signoff sim, 35 minutes).
 
-At ff, 85 °C the same testbench gave 14.91 µA against the 10 µA of the stretch row idd_hot, with 0.388 µA in the analog chain and 14.15 µA of leakage in the 1810 standard cells, about 52 times their leakage at tt, 27 °C (signoff sim, schematic chain with the extracted core). The switching charge grew only by a quarter. Meeting the stretch row needs fewer cells or a supply that is cut from the multiplier and the adder between bursts, and this stays open.
+At tt, 85 °C the same testbench gave 2.64 µA, with 2.08 µA of the logic's leakage. At ff, 85 °C it gave 14.91 µA against the 10 µA of the stretch row idd_hot, with 0.388 µA in the analog chain and 14.15 µA of leakage in the 1810 standard cells, about 52 times their leakage at tt, 27 °C (signoff sim, schematic chain with the extracted core). The switching charge grew only by a quarter. Meeting the stretch row needs fewer cells or a supply that is cut from the multiplier and the adder between bursts, and this stays open.
 
 CLKOUT driving the logic's flip-flops directly
 ----------------------------------------------

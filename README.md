@@ -18,18 +18,18 @@ Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents i
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff run of 2026-12-22 06:43 UTC on commit e0ddf8e (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
+Figures of the signoff run of 2026-12-22 17:23 UTC on commit 4196d13 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
 | ea | at least 0.154, at most 0.196 | 0.17248 | eV | tt | schematic | met on the schematic |
 | ea_departure | at most 8 | 2.499 | % | ss | schematic | met on the schematic |
-| rate_sigma | at most 0.12 | 0.049485 |  | ss temp=27, sigma/mean of 30 samples | schematic | met on the schematic |
-| rate_sigma_stretch | at most 0.06 | 0.049485 |  | ss temp=27, sigma/mean of 30 samples | schematic | met on the schematic (stretch) |
+| rate_sigma | at most 0.12 | 0.049443 |  | ss temp=27, sigma/mean of 30 samples | schematic | met on the schematic |
+| rate_sigma_stretch | at most 0.06 | 0.049443 |  | ss temp=27, sigma/mean of 30 samples | schematic | met on the schematic (stretch) |
 | rate_oscillating | at least 1 | 1 |  | ss temp=27 sample 1 | schematic | met on the schematic |
 | startup | at most 2 | 1.3581 | periods | ss | schematic | met on the schematic |
-| idd | at most 6 |  | uA |  | none | not measured |
-| idd_hot | at most 10 |  | uA |  | none | not measured (stretch) |
+| idd | at most 6 | 0.7419 | uA | tt | schematic | met on the schematic |
+| idd_hot | at most 10 | 14.912 | uA | ff temp=85 | schematic | missed on the schematic (stretch) |
 | function | at most 0 | 0 | counts | tt | schematic | met on the schematic |
 | function_count | at most 1 | 0 | counts | tt | schematic | met on the schematic |
 | interval_counts | at least 100 | 179 | counts | ff temp=-40 | schematic | met on the schematic |
@@ -44,7 +44,9 @@ Figures of the signoff run of 2026-12-22 06:43 UTC on commit e0ddf8e (signoff 1.
 | flow_hold | at least 0 |  | ns |  | none | not measured |
 <!-- results: end -->
 
-That run is CI's run in a clean clone, which took 33.5 minutes of wall time on 8 cores. Its rows simulate the schematic ladder and ring with the extracted core, which signoff labels as the schematic because not every block is drawn. No chain transient in it was repeated (repeated_runs = 0 in every whole, modes and Arrhenius run). The core's own configuration, `signoff/liarra_core.toml`, passed DRC, LVS and core_ea on the extracted layout in the same run, with 0.1784, 0.1704 and 0.1772 eV at tt, ss and ff (SIGNOFF PASS). The supply-current testbench cannot finish its standard-cell logic deck within its limit, so idd is not measured. That row and the parts not built yet are listed in `signoff/pending` with their reasons.
+That run is CI's run in a clean clone, which took 26.4 minutes of wall time on 8 cores. Its rows simulate the schematic ladder and ring with the extracted core, which signoff labels as the schematic because not every block is drawn. No chain transient in it was repeated (repeated_runs = 0 in every whole, modes and Arrhenius run). The core's own configuration, `signoff/liarra_core.toml`, passed DRC, LVS and core_ea on the extracted layout in the same run, with 0.1784, 0.1704 and 0.1772 eV at tt, ss and ff (SIGNOFF PASS). The supply current takes the logic's charge from a transient of each standard-cell type on transistors at the row's corner and the toggles of one 40 ms interval of the gate-level netlist, and at tt, 27 °C it agrees within 4% with the whole netlist's windows on transistors (0.742 against 0.717 µA, `make idd-transistors`). At ff, 85 °C the logic's leakage alone is 14.2 µA, so the stretch row idd_hot is missed there and listed in `signoff/pending`, with the parts not built yet.
+
+The product's 40 ms interval (1311 clk_sys cycles) at 27 °C and 85 °C runs outside CI with `make interval`. In the runs of 2026-12-22 at tt, 1.2 V and fine code 6, the logic counted 1106 CCO edges at 27.64 kHz at 27 °C in 48 minutes, and 3273 edges at 81.81 kHz at 85 °C in 129 minutes, each with count_error and word_error of 0 and no repeated run (signoff sim, schematic ladder and ring with the extracted core).
 
 ## Set-up
 
