@@ -43,7 +43,7 @@ interval: build
 	@tclsh tcl/arguments.tcl CORNER=$(CORNER) TEMP=$(or $(TEMP),27)
 	$(SIM) interval --corner $(CORNER) --at temp=$(or $(TEMP),27) | tee build/interval.txt | grep -E '^interval|count|freq_khz|acc_word|repeated'
 
-# supply current at one corner, and its logic windows on transistors (about 40 minutes, not part of CI)
+# supply current at one corner, and its logic windows on transistors (about 35 minutes, not part of CI)
 idd: build
 	@tclsh tcl/arguments.tcl CORNER=$(CORNER) TEMP=$(or $(TEMP),27)
 	$(SIM) idd --corner $(CORNER) --at temp=$(or $(TEMP),27) | tee build/idd.txt | grep -E '^idd|_ua|_fc|cco_hz'

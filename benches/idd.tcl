@@ -4,7 +4,7 @@ source [file join $root tcl chain.tcl]
 
 # The logic's charges come from each cell type's own transient and one
 # interval's toggles, or with the argument "transistors" from short windows
-# of the whole netlist on transistors, about 30 minutes of CPU.
+# of the whole netlist on transistors, about 35 minutes of CPU.
 set method [expr {$argc > 0 ? [lindex $argv 0] : "cells"}]
 if {$method ni {cells transistors}} {
     error "idd: method '$method' is neither cells nor transistors"
@@ -69,13 +69,15 @@ if {$method eq "cells"} {
         error "the accumulator stepped by [dict get $events acc_step], not the count to the power 4"
     }
 
+    # half a picosecond past each printed edge, so rounding to seconds keeps
+    # the count's update edge out of the burst and the accumulator's in it
     set charge [::liarra::activity_charge [file join $folder idd_activity.vcd] \
         [::liarra::gate_netlist $gates] $table $vdd $port_load_f \
-        [expr {round([dict get $events burst_from_ns] * 1000)}] \
-        [expr {round([dict get $events burst_to_ns] * 1000)}]]
-    set span_ns [expr {([dict get $charge last_ps] - [dict get $charge first_ps]) / 1e3}]
-    if {$span_ns < ($interval_cycles - 1) * 1e9 / $sys_hz} {
-        error "the activity dump spans $span_ns ns, short of the interval"
+        [expr {([dict get $events burst_from_ns] + 0.0005) * 1e-9}] \
+        [expr {([dict get $events burst_to_ns] + 0.0005) * 1e-9}]]
+    set span [expr {[dict get $charge last_s] - [dict get $charge first_s]}]
+    if {$span < ($interval_cycles - 1) / double($sys_hz)} {
+        error "the activity dump spans $span s, short of the interval"
     }
     if {[dict get $charge burst_edges] != $burst_cycles} {
         error "the burst held [dict get $charge burst_edges] clk_sys cycles, not $burst_cycles"

@@ -34,6 +34,13 @@ proc ::liarra::gate_netlist {path} {
     dict create instances $instances ports $ports aliases $aliases
 }
 
+proc ::liarra::value_or {dictionary key default} {
+    if {[dict exists $dictionary $key]} {
+        return [dict get $dictionary $key]
+    }
+    return $default
+}
+
 proc ::liarra::net_name {netlist net} {
     set aliases [dict get $netlist aliases]
     set seen 0
@@ -51,7 +58,8 @@ proc ::liarra::net_name {netlist net} {
 # input edge of a cell draws the cell's own charge for that pin, direction and
 # whether the output moved at the same time. Top-level inputs are driven by
 # the host. The charge of a time step goes to cco when clk_cco moved in it,
-# to burst when it falls in (burst_from, burst_to], else to sys.
+# to burst when it falls in (burst_from, burst_to], else to sys. Times are in
+# seconds.
 proc ::liarra::activity_charge {vcd netlist table vdd port_load_f burst_from burst_to} {
     set instances [dict get $netlist instances]
     set ports [dict get $netlist ports]
@@ -81,206 +89,133 @@ proc ::liarra::activity_charge {vcd netlist table vdd port_load_f burst_from bur
             }
             set net [net_name $netlist [dict get $instance pins $pin]]
             dict lappend fanout $net [list $name $type $pin]
-            if {![dict exists $load $net]} {
-                dict set load $net 0.0
-            }
-            dict set load $net [expr {[dict get $load $net] + [dict get $cell cap_f $pin]}]
+            dict set load $net [expr {[value_or $load $net 0.0] + [dict get $cell cap_f $pin]}]
         }
     }
     dict for {port direction} $ports {
         if {$direction eq "output"} {
             set net [net_name $netlist $port]
-            if {![dict exists $load $net]} {
-                dict set load $net 0.0
-            }
-            dict set load $net [expr {[dict get $load $net] + $port_load_f}]
+            dict set load $net [expr {[value_or $load $net 0.0] + $port_load_f}]
         }
-    }
-
-    # VCD codes to nets
-    if {![file readable $vcd]} {
-        error "activity: dump $vcd: no such file"
-    }
-    set channel [open $vcd r]
-    set codes [dict create]
-    set definitions 0
-    while {[gets $channel line] >= 0} {
-        if {[regexp {^\s*\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s*\$end} $line -> code name]} {
-            set net [net_name $netlist $name]
-            if {![dict exists $codes $code] || $net ni [dict get $codes $code]} {
-                dict lappend codes $code $net
-            }
-        } elseif {[regexp {^\s*\$var\s} $line]} {
-            error "activity: dump $vcd: a vector or unknown variable in '$line'"
-        } elseif {[string match {*$enddefinitions*} $line]} {
-            set definitions 1
-            break
-        }
-    }
-    if {!$definitions} {
-        close $channel
-        error "activity: dump $vcd: no end of definitions"
     }
     foreach net [dict keys $fanout] {
         if {![string match {*'*} $net] && ![dict exists $driver $net] && ![dict exists $ports $net]} {
-            close $channel
             error "activity: net $net has loads but no driver"
         }
     }
-    set cco_net [net_name $netlist clk_cco]
 
+    # each net's first value starts it, and its later moves make the steps
     set values [dict create]
-    set charge [dict create sys 0.0 cco 0.0 burst 0.0]
-    set edges [dict create sys 0 cco 0 burst 0]
-    set unattributed 0
-    set substituted 0
-    set time ""
-    set first_time ""
-    set changes {}
-    set initial 0
-    set number 0
-
-    # one time step: nets first, then the cells on them
-    set flush {
-        if {$time ne "" && [llength $changes] > 0} {
-            set moved [dict create]
-            foreach {net level} $changes {
-                dict set moved $net $level
-            }
-            set bin [expr {[dict exists $moved $cco_net] ? "cco" :
-                ($time > $burst_from && $time <= $burst_to) ? "burst" : "sys"}]
-            set step 0.0
-            set touched [dict create]
-            dict for {net level} $moved {
-                if {$level && !([dict exists $ports $net] && [dict get $ports $net] eq "input")
-                    && [dict exists $load $net]} {
-                    set step [expr {$step + [dict get $load $net] * $vdd}]
-                }
-                if {[dict exists $fanout $net]} {
-                    set direction [expr {$level ? "rise" : "fall"}]
-                    foreach entry [dict get $fanout $net] {
-                        lassign $entry name type pin
-                        dict lappend touched $name [list $type $pin $direction]
-                    }
-                }
-            }
-
-            # With zero delays two inputs of a cell can move in one step. The
-            # output's move goes to the first of them that can move it alone,
-            # and an arc that one input cannot make alone takes its other form.
-            set attributed [dict create]
-            dict for {name moves} $touched {
-                set output_net [dict get $instances $name output_net]
-                set chosen -1
-                if {$output_net ne "" && [dict exists $moved $output_net]} {
-                    dict set attributed $name 1
-                    set chosen 0
-                    set index 0
-                    foreach move $moves {
-                        lassign $move type pin direction
-                        if {[dict exists $table $type arcs "$pin $direction 1"]} {
-                            set chosen $index
-                            break
-                        }
-                        incr index
-                    }
-                }
-                set index 0
-                foreach move $moves {
-                    lassign $move type pin direction
-                    set toggled [expr {$index == $chosen}]
-                    if {![dict exists $table $type arcs "$pin $direction $toggled"]} {
-                        set toggled [expr {!$toggled}]
-                        incr substituted
-                    }
-                    set step [expr {$step + [::liarra::cell_arc $table $type $pin $direction $toggled]}]
-                    incr index
-                }
-            }
-            dict for {net level} $moved {
-                if {[dict exists $driver $net] && ![dict exists $attributed [dict get $driver $net]]} {
-                    incr unattributed
-                }
-            }
-            if {[dict exists $moved $cco_net] && [dict get $moved $cco_net]} {
-                dict incr edges cco
-            }
-            if {[dict exists $moved clk_sys] && [dict get $moved clk_sys]} {
-                dict incr edges [expr {$bin eq "cco" ? "sys" : $bin}]
-            }
-            dict set charge $bin [expr {[dict get $charge $bin] + $step}]
-        }
-        set changes {}
-    }
-
-    while {[gets $channel line] >= 0} {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string index $line 0] eq "#"} {
-            if {![string is wide -strict [string range $line 1 end]]} {
-                close $channel
-                error "activity: dump $vcd: bad time '$line'"
-            }
-            eval $flush
-            set time [string range $line 1 end]
-            if {$first_time eq ""} {
-                set first_time $time
-            }
-            continue
-        }
-        if {$line in {{$dumpvars} {$dumpall}}} {
-            set initial 1
-            continue
-        }
-        if {$line eq {$end}} {
-            set initial 0
-            continue
-        }
-        if {[string match {$comment*} $line] || [string match {$dumpoff*} $line]
-            || [string match {$dumpon*} $line]} {
-            if {![string match {*$end} $line]} {
-                close $channel
-                error "activity: dump $vcd: unsupported section '$line'"
-            }
-            continue
-        }
-        set level [string index $line 0]
-        set code [string range $line 1 end]
-        if {![dict exists $codes $code]} {
-            close $channel
-            error "activity: dump $vcd: unknown code in '$line'"
-        }
-        foreach net [dict get $codes $code] {
-            if {$initial} {
+    set steps [dict create]
+    dict for {signal changes} [read_vcd $vcd] {
+        set net [net_name $netlist $signal]
+        foreach {time level} $changes {
+            if {![dict exists $values $net]} {
                 dict set values $net $level
                 continue
             }
             if {$level ni {0 1}} {
-                close $channel
-                error "activity: dump $vcd: net $net goes to $level at $time"
+                error "activity: dump $vcd: net $net goes to $level at $time s"
             }
-            if {[dict exists $values $net] && [dict get $values $net] eq $level} {
-                continue
+            if {[dict get $values $net] ni {0 1}} {
+                error "activity: dump $vcd: net $net leaves an unknown level at $time s"
             }
-            if {![dict exists $values $net] || [dict get $values $net] ni {0 1}} {
-                close $channel
-                error "activity: dump $vcd: net $net leaves an unknown level at $time"
+            if {[dict get $values $net] != $level} {
+                dict set values $net $level
+                dict lappend steps $time $net $level
             }
-            dict set values $net $level
-            lappend changes $net $level
         }
     }
-    close $channel
-    eval $flush
-    if {$first_time eq "" || [dict size $values] == 0} {
-        error "activity: dump $vcd: no time steps or no initial values"
+    if {[dict size $steps] == 0} {
+        error "activity: dump $vcd: no net moves"
+    }
+
+    set context [dict create instances $instances ports $ports table $table \
+        fanout $fanout driver $driver load $load vdd $vdd]
+    set cco_net [net_name $netlist clk_cco]
+    set sys_net [net_name $netlist clk_sys]
+    set charge [dict create sys 0.0 cco 0.0 burst 0.0]
+    set edges [dict create sys 0 cco 0 burst 0]
+    set totals [dict create unattributed 0 substituted 0]
+    set times [lsort -real [dict keys $steps]]
+    foreach time $times {
+        set moved [dict create {*}[dict get $steps $time]]
+        set bin [expr {[dict exists $moved $cco_net] ? "cco" :
+            ($time > $burst_from && $time <= $burst_to) ? "burst" : "sys"}]
+        set step [activity_step $context $moved]
+        dict set charge $bin [expr {[dict get $charge $bin] + [dict get $step charge]}]
+        foreach name {unattributed substituted} {
+            dict incr totals $name [dict get $step $name]
+        }
+        if {[value_or $moved $cco_net 0]} {
+            dict incr edges cco
+        }
+        if {[value_or $moved $sys_net 0]} {
+            dict incr edges [expr {$bin eq "cco" ? "sys" : $bin}]
+        }
     }
 
     dict create sys_c [dict get $charge sys] cco_c [dict get $charge cco] \
         burst_c [dict get $charge burst] sys_edges [dict get $edges sys] \
         cco_edges [dict get $edges cco] burst_edges [dict get $edges burst] \
-        leak_a $leak_a unattributed $unattributed substituted $substituted first_ps $first_time last_ps $time
+        leak_a $leak_a {*}$totals first_s [lindex $times 0] last_s [lindex $times end]
+}
+
+# charge of one time step: the rising nets' loads, then the cells on the moved nets
+proc ::liarra::activity_step {context moved} {
+    dict with context {}
+    set charge 0.0
+    set touched [dict create]
+    dict for {net level} $moved {
+        if {$level && [value_or $ports $net ""] ne "input" && [dict exists $load $net]} {
+            set charge [expr {$charge + [dict get $load $net] * $vdd}]
+        }
+        set direction [expr {$level ? "rise" : "fall"}]
+        foreach entry [value_or $fanout $net {}] {
+            lassign $entry name type pin
+            dict lappend touched $name [list $type $pin $direction]
+        }
+    }
+
+    # With zero delays two inputs of a cell can move in one step. The
+    # output's move goes to the first of them that can move it alone, and an
+    # arc that one input cannot make alone takes its other form.
+    set attributed [dict create]
+    set substituted 0
+    dict for {name moves} $touched {
+        set output_net [dict get $instances $name output_net]
+        set chosen -1
+        if {$output_net ne "" && [dict exists $moved $output_net]} {
+            dict set attributed $name 1
+            set chosen 0
+            set index 0
+            foreach move $moves {
+                lassign $move type pin direction
+                if {[dict exists $table $type arcs "$pin $direction 1"]} {
+                    set chosen $index
+                    break
+                }
+                incr index
+            }
+        }
+        set index 0
+        foreach move $moves {
+            lassign $move type pin direction
+            set toggled [expr {$index == $chosen}]
+            if {![dict exists $table $type arcs "$pin $direction $toggled"]} {
+                set toggled [expr {!$toggled}]
+                incr substituted
+            }
+            set charge [expr {$charge + [cell_arc $table $type $pin $direction $toggled]}]
+            incr index
+        }
+    }
+
+    set unattributed 0
+    dict for {net level} $moved {
+        if {[dict exists $driver $net] && ![dict exists $attributed [dict get $driver $net]]} {
+            incr unattributed
+        }
+    }
+    dict create charge $charge unattributed $unattributed substituted $substituted
 }

@@ -208,12 +208,7 @@ proc ::liarra::chain::content_key {text folder depth} {
             }
             set path [file normalize $path]
             if {![dict exists $file_keys $path]} {
-                if {![file readable $path]} {
-                    error "memo: included file $path cannot be read"
-                }
-                set channel [open $path r]
-                set inner [read $channel]
-                close $channel
+                set inner [::liarra::read_text $path "memo: included file"]
                 # a library that includes its own sections stands as its path there
                 dict set file_keys $path $path
                 dict set file_keys $path [content_key $inner [file dirname $path] [expr {$depth + 1}]]
@@ -231,9 +226,7 @@ proc ::liarra::chain::memo_read {memo name frequency_name} {
     if {![file readable $memo]} {
         return 0
     }
-    set channel [open $memo r]
-    set fields [read $channel]
-    close $channel
+    set fields [::liarra::read_text $memo memo]
     if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
         || ![string is integer -strict [lindex $fields 1]]} {
         error "memo $memo is not a frequency and a count of repeated runs: '$fields'"

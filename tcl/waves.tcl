@@ -145,8 +145,17 @@ proc ::liarra::read_vcd {path} {
     regexp -indices {\$enddefinitions\s+\$end} $text definitions
     set time {}
     set number 0
+    set comment 0
     foreach token [regexp -all -inline {\S+} [string range $text [lindex $definitions 1]+1 end]] {
         incr number
+        if {$comment} {
+            set comment [expr {$token ne {$end}}]
+            continue
+        }
+        if {$token eq {$comment}} {
+            set comment 1
+            continue
+        }
         if {[info exists pending]} {
             ::liarra::vcd_change changes $names $path $time $token $pending
             unset pending

@@ -14,7 +14,7 @@ proc pair_charge {vcd {table ""} {netlist ""}} {
     if {$netlist eq ""} {
         set netlist $pair
     }
-    ::liarra::activity_charge [file join $cases $vcd] $netlist $table 1.2 10e-15 250 350
+    ::liarra::activity_charge [file join $cases $vcd] $netlist $table 1.2 10e-15 250e-12 350e-12
 }
 
 check "instances of a gate netlist" {lsort [dict keys [dict get $pair instances]]} {_1_ _2_}
@@ -32,9 +32,9 @@ check_near "leakage of the cells" {dict get $charge leak_a} 3e-10 1e-20
 check "every output move has its input" {dict get $charge unattributed} 0
 
 check_error "dump cut in its definitions" {pair_charge activity_pair_cut.vcd} "*no end of definitions*"
-check_error "dump without values" {pair_charge activity_pair_empty.vcd} "*no time steps or no initial values*"
-check "span of the dump" {list [dict get $charge first_ps] [dict get $charge last_ps]} {0 400}
-check_error "garbled time" {pair_charge activity_pair_garbled.vcd} "*bad time*"
+check_error "dump without values" {pair_charge activity_pair_empty.vcd} "*no net moves*"
+check "span of the dump" {format "%.0f %.0f" [expr {[dict get $charge first_s] * 1e12}] [expr {[dict get $charge last_s] * 1e12}]} {100 400}
+check_error "garbled time" {pair_charge activity_pair_garbled.vcd} "*'#3x0' is not a value change*"
 check_error "unknown level after the start" {pair_charge activity_pair_unknown.vcd} "*goes to x*"
 check_error "missing dump" {pair_charge no_such.vcd} "*no such file*"
 check_error "cell without a charge table" {pair_charge activity_pair.vcd [dict remove $pair_table sg13g2_inv_1]} \

@@ -69,7 +69,7 @@ The test command that CI runs is `make check`. It builds every netlist, the logi
 | `make mc CORNER=ss VDD=1.08` | rate spread at 27 °C over 30 fixed-seed mismatch samples |
 | `make interval CORNER=tt TEMP=27` | whole circuit over the product's 40 ms interval at one temperature, outside CI (up to two hours at 85 °C) |
 | `make idd CORNER=tt TEMP=27` | supply current, the analog chain on transistors with the logic's cell charges and one interval's toggles |
-| `make idd-transistors` | the logic's idle, CCO and burst windows with the whole netlist on transistors, outside CI (about 30 minutes) |
+| `make idd-transistors` | the logic's idle, CCO and burst windows with the whole netlist on transistors, outside CI (about 35 minutes) |
 | `make test` | tests of the measurement code, Icarus logic tests, design-review block testbenches (divider margins at every coarse setting) |
 | `make signoff` | `signoff run` on both configurations, then the pending list |
 | `make core` | draws liarra_core, runs the kit's KLayout DRC on it, then `signoff run` on `signoff/liarra_core.toml` |
