@@ -112,9 +112,9 @@ The run at trtol = 7 still cost about as much CPU as the runs that stopped, beca
 Supply current from cell charges
 --------------------------------
 
-The idd testbench takes the logic's charge from two parts. A deck of one cell of each of the 27 standard-cell types drives their inputs with single edges in 20 µs slots and gives, at the run's corner, each type's leakage, each pin's capacitance and each input edge's own charge, split by direction and by whether the output moved (113 s of CPU at tt, 27 °C). Icarus then runs one 40 ms interval of the gate-level netlist at n = 4 with the CCO at the analog deck's rate, and each toggle draws its pins' and the host's load and its cell's charge. The cell deck first used 20 ns slots, and the leakage then read up to 50 times high, because internal nodes of series stacks keep charging for microseconds after an edge. A rising input returns charge to the cell's supply in 75 of the 131 rise arcs, and its fall draws it back.
+The idd testbench takes the logic's charge from two parts. A deck of one cell of each of the 27 standard-cell types drives their inputs with single edges in 20 µs slots and gives, at the run's corner, each type's leakage, each pin's capacitance and each input edge's own charge, split by direction and by whether the output moved (113 s of CPU at tt, 27 °C). Icarus then runs one 40 ms interval of the gate-level netlist at n = 4 with the CCO at the analog deck's rate, and each toggle draws its pins' and the host's load and its cell's charge. The cell deck first used 20 ns slots, and the leakage then read up to 50 times high, because internal nodes of series stacks keep charging for microseconds after an edge. Its inputs first came from pulse sources, and ngspice 45 stepped over 15 of the 225 edges whole where rounding put a period's first corner a hair early, so the flip-flop missed captures at ff, 85 °C. The edges are now listed in PWL sources. A rising input returns charge to the cell's supply in 75 of the 131 rise arcs, and its fall draws it back.
 
-At tt, 27 °C this gave 6536 fC per idle clk_sys cycle, 574 fC per CCO period and 0.273 µA of leakage, against 5995 fC, 529 fC and 0.268 µA from the whole netlist on transistors above, and 8155 fC per burst cycle with the interval's count of 1081 as multiplicand (signoff sim, schematic chain, idd testbench). The toggles come from zero-delay cell models, so glitches in the adders are not counted and the burst may read low. Two inputs of one cell that move in the same step are charged as single edges, the output's move going to the first that can make it (828 such arcs in the interval). The supply current was 0.742 µA against the 6 µA limit, with 0.237 µA in the analog chain, and the run took 3 minutes. The whole netlist's windows on transistors, combined the same way, gave 0.717 µA (``make idd-transistors``, signoff sim, 35 minutes).
+At tt, 27 °C this gave 6535 fC per idle clk_sys cycle, 574 fC per CCO period and 0.273 µA of leakage, against 5995 fC, 529 fC and 0.268 µA from the whole netlist on transistors above, and 8154 fC per burst cycle with the interval's count of 1081 as multiplicand (signoff sim, schematic chain, idd testbench). The toggles come from zero-delay cell models, so glitches in the adders are not counted and the burst may read low. Two inputs of one cell that move in the same step are charged as single edges, the output's move going to the first that can make it (828 such arcs in the interval). The supply current was 0.742 µA against the 6 µA limit, with 0.237 µA in the analog chain, and the run took 3 minutes. The whole netlist's windows on transistors, combined the same way, gave 0.717 µA (``make idd-transistors``, signoff sim, 35 minutes).
 
 At tt, 85 °C the same testbench gave 2.64 µA, with 2.08 µA of the logic's leakage. At ff, 85 °C it gave 14.91 µA against the 10 µA of the stretch row idd_hot, with 0.388 µA in the analog chain and 14.15 µA of leakage in the 1810 standard cells, about 52 times their leakage at tt, 27 °C (signoff sim, schematic chain with the extracted core). The switching charge grew only by a quarter. Meeting the stretch row needs fewer cells or a supply that is cut from the multiplier and the adder between bursts, and this stays open.
 

@@ -18,7 +18,7 @@ Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents i
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff run of 2026-12-22 17:23 UTC on commit 4196d13 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
+Figures of the signoff run of 2026-12-22 18:00 UTC on commit aece4c0 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Figures of the signoff run of 2026-12-22 17:23 UTC on commit 4196d13 (signoff 1.
 | flow_hold | at least 0 |  | ns |  | none | not measured |
 <!-- results: end -->
 
-That run is CI's run in a clean clone, which took 26.4 minutes of wall time on 8 cores. Its rows simulate the schematic ladder and ring with the extracted core, which signoff labels as the schematic because not every block is drawn. No chain transient in it was repeated (repeated_runs = 0 in every whole, modes and Arrhenius run). The core's own configuration, `signoff/liarra_core.toml`, passed DRC, LVS and core_ea on the extracted layout in the same run, with 0.1784, 0.1704 and 0.1772 eV at tt, ss and ff (SIGNOFF PASS). The supply current takes the logic's charge from a transient of each standard-cell type on transistors at the row's corner and the toggles of one 40 ms interval of the gate-level netlist, and at tt, 27 °C it agrees within 4% with the whole netlist's windows on transistors (0.742 against 0.717 µA, `make idd-transistors`). At ff, 85 °C the logic's leakage alone is 14.2 µA, so the stretch row idd_hot is missed there and listed in `signoff/pending`, with the parts not built yet.
+That run is CI's run in a clean clone, which took 25.4 minutes of wall time on 8 cores. Its rows simulate the schematic ladder and ring with the extracted core, which signoff labels as the schematic because not every block is drawn. No chain transient in it was repeated (repeated_runs = 0 in every whole, modes and Arrhenius run). The core's own configuration, `signoff/liarra_core.toml`, passed DRC, LVS and core_ea on the extracted layout in the same run, with 0.1784, 0.1704 and 0.1772 eV at tt, ss and ff (SIGNOFF PASS). The supply current takes the logic's charge from a transient of each standard-cell type on transistors at the row's corner and the toggles of one 40 ms interval of the gate-level netlist, and at tt, 27 °C it agrees within 4% with the whole netlist's windows on transistors (0.742 against 0.717 µA, `make idd-transistors`). At ff, 85 °C the logic's leakage alone is 14.2 µA, so the stretch row idd_hot is missed there and listed in `signoff/pending`, with the parts not built yet.
 
 The product's 40 ms interval (1311 clk_sys cycles) at 27 °C and 85 °C runs outside CI with `make interval`. In the runs of 2026-12-22 at tt, 1.2 V and fine code 6, the logic counted 1106 CCO edges at 27.64 kHz at 27 °C in 48 minutes, and 3273 edges at 81.81 kHz at 85 °C in 129 minutes, each with count_error and word_error of 0 and no repeated run (signoff sim, schematic ladder and ring with the extracted core).
 
