@@ -10,8 +10,9 @@ if {$method ni {cells transistors}} {
     error "idd: method '$method' is neither cells nor transistors"
 }
 
-# the logic as gates and as standard cells; the routed netlist takes this place
-set gates [file join $root build logic liarra_logic_gates.v]
+# The routed logic, with its clock tree, repair buffers and fillers, for the
+# cells method. The windows on transistors still simulate the Yosys netlist.
+set routed [file join $root build flow liarra_logic_routed.v]
 set logic_netlist [file join $root build logic liarra_logic.spice]
 set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
 set stdcell_spice [file join $stdcells spice sg13g2_stdcell.spice]
@@ -30,10 +31,11 @@ set burst_cycles 49
 # host load on each output of the logic
 set port_load_f 10e-15
 
-foreach path [list $gates $logic_netlist] {
-    if {![file readable $path]} {
-        error "no logic netlist at $path: run make logic-cells"
-    }
+if {$method eq "cells" && ![file readable $routed]} {
+    error "no routed logic at $routed: run make routed"
+}
+if {$method eq "transistors" && ![file readable $logic_netlist]} {
+    error "no logic netlist at $logic_netlist: run make logic-cells"
 }
 puts "fine_code = $code"
 
@@ -53,11 +55,14 @@ if {$method eq "cells"} {
     cd $folder
     set verilog [file join $stdcells verilog]
     exec iverilog -g2012 -o idd_activity.vvp [file join $verilog sg13g2_udp.v] \
-        [file join $verilog sg13g2_stdcell.v] [file join $root benches idd_activity.sv] $gates \
+        [file join $verilog sg13g2_stdcell.v] [file join $root benches idd_activity.sv] $routed \
         >& idd_activity_build.log
     set activity_log [exec vvp -n idd_activity.vvp +cco_hz=[dict get $analog cco_hz] +dump=idd_activity.vcd 2>@1]
     cd $here
-    set events [::liarra::log_figures $activity_log {burst_from_ns burst_to_ns interval_count acc_step dump_cycles}]
+    set events [::liarra::log_figures $activity_log {burst_from_ns burst_to_ns interval_count acc_step dump_cycles dump_acc}]
+    if {[dict get $events dump_acc] != 0} {
+        error "the accumulator held [dict get $events dump_acc] before the dump, so the window is not the first accumulated interval"
+    }
     if {[dict get $events dump_cycles] != $interval_cycles} {
         error "the activity dump holds [dict get $events dump_cycles] cycles, not $interval_cycles"
     }
@@ -71,8 +76,9 @@ if {$method eq "cells"} {
 
     # half a picosecond past each printed edge, so rounding to seconds keeps
     # the count's update edge out of the burst and the accumulator's in it
+    set netlist [::liarra::gate_netlist $routed]
     set charge [::liarra::activity_charge [file join $folder idd_activity.vcd] \
-        [::liarra::gate_netlist $gates] $table $vdd $port_load_f \
+        $netlist $table $vdd $port_load_f \
         [expr {([dict get $events burst_from_ns] + 0.0005) * 1e-9}] \
         [expr {([dict get $events burst_to_ns] + 0.0005) * 1e-9}]]
     set span [expr {[dict get $charge last_s] - [dict get $charge first_s]}]
@@ -125,6 +131,10 @@ foreach {name value} $analog {
     puts [format "%s = %.5g" $name $value]
 }
 if {$method eq "cells"} {
+    set fillers [llength [lsearch -all -regexp [lmap instance [dict values [dict get $netlist instances]] {
+        dict get $instance type}] {^sg13g2_(fill|decap)_}]]
+    puts "logic_cells = [expr {[dict size [dict get $netlist instances]] - $fillers}]"
+    puts "filler_cells = $fillers"
     puts "interval_count = [expr {int([dict get $events interval_count])}]"
     puts "unattributed_toggles = [dict get $charge unattributed]"
     puts "substituted_arcs = [dict get $charge substituted]"

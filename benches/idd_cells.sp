@@ -150,7 +150,7 @@ vs4 s4 0 pwl(0 0
 + )
 
 * one cell of each type: input k in the kit's pin order from sk through a
-* sense source, its own supply, the output loaded
+* sense source, its own supply, the output loaded; fillers have only the supply
 
 * sg13g2_a21o_1
 vdd_a21o_1 supply_a21o_1 0 {vdd}
@@ -167,6 +167,14 @@ va2_a21oi_1 s1 a2_a21oi_1 0
 vb1_a21oi_1 s2 b1_a21oi_1 0
 xa21oi_1 y_a21oi_1 a1_a21oi_1 a2_a21oi_1 b1_a21oi_1 supply_a21oi_1 0 sg13g2_a21oi_1
 cy_a21oi_1 y_a21oi_1 0 {load}
+
+* sg13g2_a21oi_2
+vdd_a21oi_2 supply_a21oi_2 0 {vdd}
+va1_a21oi_2 s0 a1_a21oi_2 0
+va2_a21oi_2 s1 a2_a21oi_2 0
+vb1_a21oi_2 s2 b1_a21oi_2 0
+xa21oi_2 y_a21oi_2 a1_a21oi_2 a2_a21oi_2 b1_a21oi_2 supply_a21oi_2 0 sg13g2_a21oi_2
+cy_a21oi_2 y_a21oi_2 0 {load}
 
 * sg13g2_a221oi_1
 vdd_a221oi_1 supply_a221oi_1 0 {vdd}
@@ -217,6 +225,12 @@ va_buf_1 s0 a_buf_1 0
 xbuf_1 x_buf_1 a_buf_1 supply_buf_1 0 sg13g2_buf_1
 cx_buf_1 x_buf_1 0 {load}
 
+* sg13g2_buf_2
+vdd_buf_2 supply_buf_2 0 {vdd}
+va_buf_2 s0 a_buf_2 0
+xbuf_2 x_buf_2 a_buf_2 supply_buf_2 0 sg13g2_buf_2
+cx_buf_2 x_buf_2 0 {load}
+
 * sg13g2_buf_4
 vdd_buf_4 supply_buf_4 0 {vdd}
 va_buf_4 s0 a_buf_4 0
@@ -231,11 +245,45 @@ vreset_b_dfrbpq_1 s2 reset_b_dfrbpq_1 0
 xdfrbpq_1 q_dfrbpq_1 clk_dfrbpq_1 d_dfrbpq_1 reset_b_dfrbpq_1 supply_dfrbpq_1 0 sg13g2_dfrbpq_1
 cq_dfrbpq_1 q_dfrbpq_1 0 {load}
 
+* sg13g2_fill_1
+vdd_fill_1 supply_fill_1 0 {vdd}
+xfill_1 supply_fill_1 0 sg13g2_fill_1
+
+* sg13g2_fill_2
+vdd_fill_2 supply_fill_2 0 {vdd}
+xfill_2 supply_fill_2 0 sg13g2_fill_2
+
+* sg13g2_fill_4
+vdd_fill_4 supply_fill_4 0 {vdd}
+xfill_4 supply_fill_4 0 sg13g2_fill_4
+
+* sg13g2_fill_8
+vdd_fill_8 supply_fill_8 0 {vdd}
+xfill_8 supply_fill_8 0 sg13g2_fill_8
+
 * sg13g2_inv_1
 vdd_inv_1 supply_inv_1 0 {vdd}
 va_inv_1 s0 a_inv_1 0
 xinv_1 y_inv_1 a_inv_1 supply_inv_1 0 sg13g2_inv_1
 cy_inv_1 y_inv_1 0 {load}
+
+* sg13g2_inv_2
+vdd_inv_2 supply_inv_2 0 {vdd}
+va_inv_2 s0 a_inv_2 0
+xinv_2 y_inv_2 a_inv_2 supply_inv_2 0 sg13g2_inv_2
+cy_inv_2 y_inv_2 0 {load}
+
+* sg13g2_inv_4
+vdd_inv_4 supply_inv_4 0 {vdd}
+va_inv_4 s0 a_inv_4 0
+xinv_4 y_inv_4 a_inv_4 supply_inv_4 0 sg13g2_inv_4
+cy_inv_4 y_inv_4 0 {load}
+
+* sg13g2_inv_8
+vdd_inv_8 supply_inv_8 0 {vdd}
+va_inv_8 s0 a_inv_8 0
+xinv_8 y_inv_8 a_inv_8 supply_inv_8 0 sg13g2_inv_8
+cy_inv_8 y_inv_8 0 {load}
 
 * sg13g2_mux2_1
 vdd_mux2_1 supply_mux2_1 0 {vdd}
@@ -252,12 +300,26 @@ vb_nand2_1 s1 b_nand2_1 0
 xnand2_1 y_nand2_1 a_nand2_1 b_nand2_1 supply_nand2_1 0 sg13g2_nand2_1
 cy_nand2_1 y_nand2_1 0 {load}
 
+* sg13g2_nand2_2
+vdd_nand2_2 supply_nand2_2 0 {vdd}
+va_nand2_2 s0 a_nand2_2 0
+vb_nand2_2 s1 b_nand2_2 0
+xnand2_2 y_nand2_2 a_nand2_2 b_nand2_2 supply_nand2_2 0 sg13g2_nand2_2
+cy_nand2_2 y_nand2_2 0 {load}
+
 * sg13g2_nand2b_1
 vdd_nand2b_1 supply_nand2b_1 0 {vdd}
 va_n_nand2b_1 s0 a_n_nand2b_1 0
 vb_nand2b_1 s1 b_nand2b_1 0
 xnand2b_1 y_nand2b_1 a_n_nand2b_1 b_nand2b_1 supply_nand2b_1 0 sg13g2_nand2b_1
 cy_nand2b_1 y_nand2b_1 0 {load}
+
+* sg13g2_nand2b_2
+vdd_nand2b_2 supply_nand2b_2 0 {vdd}
+va_n_nand2b_2 s0 a_n_nand2b_2 0
+vb_nand2b_2 s1 b_nand2b_2 0
+xnand2b_2 y_nand2b_2 a_n_nand2b_2 b_nand2b_2 supply_nand2b_2 0 sg13g2_nand2b_2
+cy_nand2b_2 y_nand2b_2 0 {load}
 
 * sg13g2_nand3_1
 vdd_nand3_1 supply_nand3_1 0 {vdd}
@@ -291,12 +353,26 @@ vb_nor2_1 s1 b_nor2_1 0
 xnor2_1 y_nor2_1 a_nor2_1 b_nor2_1 supply_nor2_1 0 sg13g2_nor2_1
 cy_nor2_1 y_nor2_1 0 {load}
 
+* sg13g2_nor2_2
+vdd_nor2_2 supply_nor2_2 0 {vdd}
+va_nor2_2 s0 a_nor2_2 0
+vb_nor2_2 s1 b_nor2_2 0
+xnor2_2 y_nor2_2 a_nor2_2 b_nor2_2 supply_nor2_2 0 sg13g2_nor2_2
+cy_nor2_2 y_nor2_2 0 {load}
+
 * sg13g2_nor2b_1
 vdd_nor2b_1 supply_nor2b_1 0 {vdd}
 va_nor2b_1 s0 a_nor2b_1 0
 vb_n_nor2b_1 s1 b_n_nor2b_1 0
 xnor2b_1 y_nor2b_1 a_nor2b_1 b_n_nor2b_1 supply_nor2b_1 0 sg13g2_nor2b_1
 cy_nor2b_1 y_nor2b_1 0 {load}
+
+* sg13g2_nor2b_2
+vdd_nor2b_2 supply_nor2b_2 0 {vdd}
+va_nor2b_2 s0 a_nor2b_2 0
+vb_n_nor2b_2 s1 b_n_nor2b_2 0
+xnor2b_2 y_nor2b_2 a_nor2b_2 b_n_nor2b_2 supply_nor2b_2 0 sg13g2_nor2b_2
+cy_nor2b_2 y_nor2b_2 0 {load}
 
 * sg13g2_nor3_1
 vdd_nor3_1 supply_nor3_1 0 {vdd}
@@ -305,6 +381,14 @@ vb_nor3_1 s1 b_nor3_1 0
 vc_nor3_1 s2 c_nor3_1 0
 xnor3_1 y_nor3_1 a_nor3_1 b_nor3_1 c_nor3_1 supply_nor3_1 0 sg13g2_nor3_1
 cy_nor3_1 y_nor3_1 0 {load}
+
+* sg13g2_nor3_2
+vdd_nor3_2 supply_nor3_2 0 {vdd}
+va_nor3_2 s0 a_nor3_2 0
+vb_nor3_2 s1 b_nor3_2 0
+vc_nor3_2 s2 c_nor3_2 0
+xnor3_2 y_nor3_2 a_nor3_2 b_nor3_2 c_nor3_2 supply_nor3_2 0 sg13g2_nor3_2
+cy_nor3_2 y_nor3_2 0 {load}
 
 * sg13g2_nor4_1
 vdd_nor4_1 supply_nor4_1 0 {vdd}
@@ -366,24 +450,38 @@ set num_threads=1
 save s0 s1 s2 s3 s4
 + x_a21o_1 i(vdd_a21o_1) i(va1_a21o_1) i(va2_a21o_1) i(vb1_a21o_1)
 + y_a21oi_1 i(vdd_a21oi_1) i(va1_a21oi_1) i(va2_a21oi_1) i(vb1_a21oi_1)
++ y_a21oi_2 i(vdd_a21oi_2) i(va1_a21oi_2) i(va2_a21oi_2) i(vb1_a21oi_2)
 + y_a221oi_1 i(vdd_a221oi_1) i(va1_a221oi_1) i(va2_a221oi_1) i(vb1_a221oi_1) i(vb2_a221oi_1) i(vc1_a221oi_1)
 + y_a22oi_1 i(vdd_a22oi_1) i(va1_a22oi_1) i(va2_a22oi_1) i(vb1_a22oi_1) i(vb2_a22oi_1)
 + x_and2_1 i(vdd_and2_1) i(va_and2_1) i(vb_and2_1)
 + x_and3_1 i(vdd_and3_1) i(va_and3_1) i(vb_and3_1) i(vc_and3_1)
 + x_and4_1 i(vdd_and4_1) i(va_and4_1) i(vb_and4_1) i(vc_and4_1) i(vd_and4_1)
 + x_buf_1 i(vdd_buf_1) i(va_buf_1)
++ x_buf_2 i(vdd_buf_2) i(va_buf_2)
 + x_buf_4 i(vdd_buf_4) i(va_buf_4)
 + q_dfrbpq_1 i(vdd_dfrbpq_1) i(vclk_dfrbpq_1) i(vd_dfrbpq_1) i(vreset_b_dfrbpq_1)
++ i(vdd_fill_1)
++ i(vdd_fill_2)
++ i(vdd_fill_4)
++ i(vdd_fill_8)
 + y_inv_1 i(vdd_inv_1) i(va_inv_1)
++ y_inv_2 i(vdd_inv_2) i(va_inv_2)
++ y_inv_4 i(vdd_inv_4) i(va_inv_4)
++ y_inv_8 i(vdd_inv_8) i(va_inv_8)
 + x_mux2_1 i(vdd_mux2_1) i(va0_mux2_1) i(va1_mux2_1) i(vs_mux2_1)
 + y_nand2_1 i(vdd_nand2_1) i(va_nand2_1) i(vb_nand2_1)
++ y_nand2_2 i(vdd_nand2_2) i(va_nand2_2) i(vb_nand2_2)
 + y_nand2b_1 i(vdd_nand2b_1) i(va_n_nand2b_1) i(vb_nand2b_1)
++ y_nand2b_2 i(vdd_nand2b_2) i(va_n_nand2b_2) i(vb_nand2b_2)
 + y_nand3_1 i(vdd_nand3_1) i(va_nand3_1) i(vb_nand3_1) i(vc_nand3_1)
 + y_nand3b_1 i(vdd_nand3b_1) i(va_n_nand3b_1) i(vb_nand3b_1) i(vc_nand3b_1)
 + y_nand4_1 i(vdd_nand4_1) i(va_nand4_1) i(vb_nand4_1) i(vc_nand4_1) i(vd_nand4_1)
 + y_nor2_1 i(vdd_nor2_1) i(va_nor2_1) i(vb_nor2_1)
++ y_nor2_2 i(vdd_nor2_2) i(va_nor2_2) i(vb_nor2_2)
 + y_nor2b_1 i(vdd_nor2b_1) i(va_nor2b_1) i(vb_n_nor2b_1)
++ y_nor2b_2 i(vdd_nor2b_2) i(va_nor2b_2) i(vb_n_nor2b_2)
 + y_nor3_1 i(vdd_nor3_1) i(va_nor3_1) i(vb_nor3_1) i(vc_nor3_1)
++ y_nor3_2 i(vdd_nor3_2) i(va_nor3_2) i(vb_nor3_2) i(vc_nor3_2)
 + y_nor4_1 i(vdd_nor4_1) i(va_nor4_1) i(vb_nor4_1) i(vc_nor4_1) i(vd_nor4_1)
 + y_o21ai_1 i(vdd_o21ai_1) i(va1_o21ai_1) i(va2_o21ai_1) i(vb1_o21ai_1)
 + x_or2_1 i(vdd_or2_1) i(va_or2_1) i(vb_or2_1)
@@ -404,6 +502,11 @@ let q:sg13g2_a21oi_1:a1:s0 = integ(i(va1_a21oi_1))
 let q:sg13g2_a21oi_1:a2:s1 = integ(i(va2_a21oi_1))
 let q:sg13g2_a21oi_1:b1:s2 = integ(i(vb1_a21oi_1))
 let v:sg13g2_a21oi_1:y = v(y_a21oi_1)
+let q:sg13g2_a21oi_2:vdd = -integ(i(vdd_a21oi_2))
+let q:sg13g2_a21oi_2:a1:s0 = integ(i(va1_a21oi_2))
+let q:sg13g2_a21oi_2:a2:s1 = integ(i(va2_a21oi_2))
+let q:sg13g2_a21oi_2:b1:s2 = integ(i(vb1_a21oi_2))
+let v:sg13g2_a21oi_2:y = v(y_a21oi_2)
 let q:sg13g2_a221oi_1:vdd = -integ(i(vdd_a221oi_1))
 let q:sg13g2_a221oi_1:a1:s0 = integ(i(va1_a221oi_1))
 let q:sg13g2_a221oi_1:a2:s1 = integ(i(va2_a221oi_1))
@@ -435,6 +538,9 @@ let v:sg13g2_and4_1:x = v(x_and4_1)
 let q:sg13g2_buf_1:vdd = -integ(i(vdd_buf_1))
 let q:sg13g2_buf_1:a:s0 = integ(i(va_buf_1))
 let v:sg13g2_buf_1:x = v(x_buf_1)
+let q:sg13g2_buf_2:vdd = -integ(i(vdd_buf_2))
+let q:sg13g2_buf_2:a:s0 = integ(i(va_buf_2))
+let v:sg13g2_buf_2:x = v(x_buf_2)
 let q:sg13g2_buf_4:vdd = -integ(i(vdd_buf_4))
 let q:sg13g2_buf_4:a:s0 = integ(i(va_buf_4))
 let v:sg13g2_buf_4:x = v(x_buf_4)
@@ -443,9 +549,22 @@ let q:sg13g2_dfrbpq_1:clk:s0 = integ(i(vclk_dfrbpq_1))
 let q:sg13g2_dfrbpq_1:d:s1 = integ(i(vd_dfrbpq_1))
 let q:sg13g2_dfrbpq_1:reset_b:s2 = integ(i(vreset_b_dfrbpq_1))
 let v:sg13g2_dfrbpq_1:q = v(q_dfrbpq_1)
+let q:sg13g2_fill_1:vdd = -integ(i(vdd_fill_1))
+let q:sg13g2_fill_2:vdd = -integ(i(vdd_fill_2))
+let q:sg13g2_fill_4:vdd = -integ(i(vdd_fill_4))
+let q:sg13g2_fill_8:vdd = -integ(i(vdd_fill_8))
 let q:sg13g2_inv_1:vdd = -integ(i(vdd_inv_1))
 let q:sg13g2_inv_1:a:s0 = integ(i(va_inv_1))
 let v:sg13g2_inv_1:y = v(y_inv_1)
+let q:sg13g2_inv_2:vdd = -integ(i(vdd_inv_2))
+let q:sg13g2_inv_2:a:s0 = integ(i(va_inv_2))
+let v:sg13g2_inv_2:y = v(y_inv_2)
+let q:sg13g2_inv_4:vdd = -integ(i(vdd_inv_4))
+let q:sg13g2_inv_4:a:s0 = integ(i(va_inv_4))
+let v:sg13g2_inv_4:y = v(y_inv_4)
+let q:sg13g2_inv_8:vdd = -integ(i(vdd_inv_8))
+let q:sg13g2_inv_8:a:s0 = integ(i(va_inv_8))
+let v:sg13g2_inv_8:y = v(y_inv_8)
 let q:sg13g2_mux2_1:vdd = -integ(i(vdd_mux2_1))
 let q:sg13g2_mux2_1:a0:s0 = integ(i(va0_mux2_1))
 let q:sg13g2_mux2_1:a1:s1 = integ(i(va1_mux2_1))
@@ -455,10 +574,18 @@ let q:sg13g2_nand2_1:vdd = -integ(i(vdd_nand2_1))
 let q:sg13g2_nand2_1:a:s0 = integ(i(va_nand2_1))
 let q:sg13g2_nand2_1:b:s1 = integ(i(vb_nand2_1))
 let v:sg13g2_nand2_1:y = v(y_nand2_1)
+let q:sg13g2_nand2_2:vdd = -integ(i(vdd_nand2_2))
+let q:sg13g2_nand2_2:a:s0 = integ(i(va_nand2_2))
+let q:sg13g2_nand2_2:b:s1 = integ(i(vb_nand2_2))
+let v:sg13g2_nand2_2:y = v(y_nand2_2)
 let q:sg13g2_nand2b_1:vdd = -integ(i(vdd_nand2b_1))
 let q:sg13g2_nand2b_1:a_n:s0 = integ(i(va_n_nand2b_1))
 let q:sg13g2_nand2b_1:b:s1 = integ(i(vb_nand2b_1))
 let v:sg13g2_nand2b_1:y = v(y_nand2b_1)
+let q:sg13g2_nand2b_2:vdd = -integ(i(vdd_nand2b_2))
+let q:sg13g2_nand2b_2:a_n:s0 = integ(i(va_n_nand2b_2))
+let q:sg13g2_nand2b_2:b:s1 = integ(i(vb_nand2b_2))
+let v:sg13g2_nand2b_2:y = v(y_nand2b_2)
 let q:sg13g2_nand3_1:vdd = -integ(i(vdd_nand3_1))
 let q:sg13g2_nand3_1:a:s0 = integ(i(va_nand3_1))
 let q:sg13g2_nand3_1:b:s1 = integ(i(vb_nand3_1))
@@ -479,15 +606,28 @@ let q:sg13g2_nor2_1:vdd = -integ(i(vdd_nor2_1))
 let q:sg13g2_nor2_1:a:s0 = integ(i(va_nor2_1))
 let q:sg13g2_nor2_1:b:s1 = integ(i(vb_nor2_1))
 let v:sg13g2_nor2_1:y = v(y_nor2_1)
+let q:sg13g2_nor2_2:vdd = -integ(i(vdd_nor2_2))
+let q:sg13g2_nor2_2:a:s0 = integ(i(va_nor2_2))
+let q:sg13g2_nor2_2:b:s1 = integ(i(vb_nor2_2))
+let v:sg13g2_nor2_2:y = v(y_nor2_2)
 let q:sg13g2_nor2b_1:vdd = -integ(i(vdd_nor2b_1))
 let q:sg13g2_nor2b_1:a:s0 = integ(i(va_nor2b_1))
 let q:sg13g2_nor2b_1:b_n:s1 = integ(i(vb_n_nor2b_1))
 let v:sg13g2_nor2b_1:y = v(y_nor2b_1)
+let q:sg13g2_nor2b_2:vdd = -integ(i(vdd_nor2b_2))
+let q:sg13g2_nor2b_2:a:s0 = integ(i(va_nor2b_2))
+let q:sg13g2_nor2b_2:b_n:s1 = integ(i(vb_n_nor2b_2))
+let v:sg13g2_nor2b_2:y = v(y_nor2b_2)
 let q:sg13g2_nor3_1:vdd = -integ(i(vdd_nor3_1))
 let q:sg13g2_nor3_1:a:s0 = integ(i(va_nor3_1))
 let q:sg13g2_nor3_1:b:s1 = integ(i(vb_nor3_1))
 let q:sg13g2_nor3_1:c:s2 = integ(i(vc_nor3_1))
 let v:sg13g2_nor3_1:y = v(y_nor3_1)
+let q:sg13g2_nor3_2:vdd = -integ(i(vdd_nor3_2))
+let q:sg13g2_nor3_2:a:s0 = integ(i(va_nor3_2))
+let q:sg13g2_nor3_2:b:s1 = integ(i(vb_nor3_2))
+let q:sg13g2_nor3_2:c:s2 = integ(i(vc_nor3_2))
+let v:sg13g2_nor3_2:y = v(y_nor3_2)
 let q:sg13g2_nor4_1:vdd = -integ(i(vdd_nor4_1))
 let q:sg13g2_nor4_1:a:s0 = integ(i(va_nor4_1))
 let q:sg13g2_nor4_1:b:s1 = integ(i(vb_nor4_1))
@@ -523,24 +663,38 @@ let v:sg13g2_xor2_1:x = v(x_xor2_1)
 set columns = ( v(s0) v(s1) v(s2) v(s3) v(s4)
 + q:sg13g2_a21o_1:vdd q:sg13g2_a21o_1:a1:s0 q:sg13g2_a21o_1:a2:s1 q:sg13g2_a21o_1:b1:s2 v:sg13g2_a21o_1:x
 + q:sg13g2_a21oi_1:vdd q:sg13g2_a21oi_1:a1:s0 q:sg13g2_a21oi_1:a2:s1 q:sg13g2_a21oi_1:b1:s2 v:sg13g2_a21oi_1:y
++ q:sg13g2_a21oi_2:vdd q:sg13g2_a21oi_2:a1:s0 q:sg13g2_a21oi_2:a2:s1 q:sg13g2_a21oi_2:b1:s2 v:sg13g2_a21oi_2:y
 + q:sg13g2_a221oi_1:vdd q:sg13g2_a221oi_1:a1:s0 q:sg13g2_a221oi_1:a2:s1 q:sg13g2_a221oi_1:b1:s2 q:sg13g2_a221oi_1:b2:s3 q:sg13g2_a221oi_1:c1:s4 v:sg13g2_a221oi_1:y
 + q:sg13g2_a22oi_1:vdd q:sg13g2_a22oi_1:a1:s0 q:sg13g2_a22oi_1:a2:s1 q:sg13g2_a22oi_1:b1:s2 q:sg13g2_a22oi_1:b2:s3 v:sg13g2_a22oi_1:y
 + q:sg13g2_and2_1:vdd q:sg13g2_and2_1:a:s0 q:sg13g2_and2_1:b:s1 v:sg13g2_and2_1:x
 + q:sg13g2_and3_1:vdd q:sg13g2_and3_1:a:s0 q:sg13g2_and3_1:b:s1 q:sg13g2_and3_1:c:s2 v:sg13g2_and3_1:x
 + q:sg13g2_and4_1:vdd q:sg13g2_and4_1:a:s0 q:sg13g2_and4_1:b:s1 q:sg13g2_and4_1:c:s2 q:sg13g2_and4_1:d:s3 v:sg13g2_and4_1:x
 + q:sg13g2_buf_1:vdd q:sg13g2_buf_1:a:s0 v:sg13g2_buf_1:x
++ q:sg13g2_buf_2:vdd q:sg13g2_buf_2:a:s0 v:sg13g2_buf_2:x
 + q:sg13g2_buf_4:vdd q:sg13g2_buf_4:a:s0 v:sg13g2_buf_4:x
 + q:sg13g2_dfrbpq_1:vdd q:sg13g2_dfrbpq_1:clk:s0 q:sg13g2_dfrbpq_1:d:s1 q:sg13g2_dfrbpq_1:reset_b:s2 v:sg13g2_dfrbpq_1:q
++ q:sg13g2_fill_1:vdd
++ q:sg13g2_fill_2:vdd
++ q:sg13g2_fill_4:vdd
++ q:sg13g2_fill_8:vdd
 + q:sg13g2_inv_1:vdd q:sg13g2_inv_1:a:s0 v:sg13g2_inv_1:y
++ q:sg13g2_inv_2:vdd q:sg13g2_inv_2:a:s0 v:sg13g2_inv_2:y
++ q:sg13g2_inv_4:vdd q:sg13g2_inv_4:a:s0 v:sg13g2_inv_4:y
++ q:sg13g2_inv_8:vdd q:sg13g2_inv_8:a:s0 v:sg13g2_inv_8:y
 + q:sg13g2_mux2_1:vdd q:sg13g2_mux2_1:a0:s0 q:sg13g2_mux2_1:a1:s1 q:sg13g2_mux2_1:s:s2 v:sg13g2_mux2_1:x
 + q:sg13g2_nand2_1:vdd q:sg13g2_nand2_1:a:s0 q:sg13g2_nand2_1:b:s1 v:sg13g2_nand2_1:y
++ q:sg13g2_nand2_2:vdd q:sg13g2_nand2_2:a:s0 q:sg13g2_nand2_2:b:s1 v:sg13g2_nand2_2:y
 + q:sg13g2_nand2b_1:vdd q:sg13g2_nand2b_1:a_n:s0 q:sg13g2_nand2b_1:b:s1 v:sg13g2_nand2b_1:y
++ q:sg13g2_nand2b_2:vdd q:sg13g2_nand2b_2:a_n:s0 q:sg13g2_nand2b_2:b:s1 v:sg13g2_nand2b_2:y
 + q:sg13g2_nand3_1:vdd q:sg13g2_nand3_1:a:s0 q:sg13g2_nand3_1:b:s1 q:sg13g2_nand3_1:c:s2 v:sg13g2_nand3_1:y
 + q:sg13g2_nand3b_1:vdd q:sg13g2_nand3b_1:a_n:s0 q:sg13g2_nand3b_1:b:s1 q:sg13g2_nand3b_1:c:s2 v:sg13g2_nand3b_1:y
 + q:sg13g2_nand4_1:vdd q:sg13g2_nand4_1:a:s0 q:sg13g2_nand4_1:b:s1 q:sg13g2_nand4_1:c:s2 q:sg13g2_nand4_1:d:s3 v:sg13g2_nand4_1:y
 + q:sg13g2_nor2_1:vdd q:sg13g2_nor2_1:a:s0 q:sg13g2_nor2_1:b:s1 v:sg13g2_nor2_1:y
++ q:sg13g2_nor2_2:vdd q:sg13g2_nor2_2:a:s0 q:sg13g2_nor2_2:b:s1 v:sg13g2_nor2_2:y
 + q:sg13g2_nor2b_1:vdd q:sg13g2_nor2b_1:a:s0 q:sg13g2_nor2b_1:b_n:s1 v:sg13g2_nor2b_1:y
++ q:sg13g2_nor2b_2:vdd q:sg13g2_nor2b_2:a:s0 q:sg13g2_nor2b_2:b_n:s1 v:sg13g2_nor2b_2:y
 + q:sg13g2_nor3_1:vdd q:sg13g2_nor3_1:a:s0 q:sg13g2_nor3_1:b:s1 q:sg13g2_nor3_1:c:s2 v:sg13g2_nor3_1:y
++ q:sg13g2_nor3_2:vdd q:sg13g2_nor3_2:a:s0 q:sg13g2_nor3_2:b:s1 q:sg13g2_nor3_2:c:s2 v:sg13g2_nor3_2:y
 + q:sg13g2_nor4_1:vdd q:sg13g2_nor4_1:a:s0 q:sg13g2_nor4_1:b:s1 q:sg13g2_nor4_1:c:s2 q:sg13g2_nor4_1:d:s3 v:sg13g2_nor4_1:y
 + q:sg13g2_o21ai_1:vdd q:sg13g2_o21ai_1:a1:s0 q:sg13g2_o21ai_1:a2:s1 q:sg13g2_o21ai_1:b1:s2 v:sg13g2_o21ai_1:y
 + q:sg13g2_or2_1:vdd q:sg13g2_or2_1:a:s0 q:sg13g2_or2_1:b:s1 v:sg13g2_or2_1:x

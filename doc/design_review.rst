@@ -35,8 +35,8 @@ The architecture was reviewed once before any design work, by reading and hand c
      - Reset leaves the Gray counter unknown. In Icarus X + 1 stays X, and the first tick loads X into count and acc. Verilator, being two-state, hides it.
      - serious
      - rst_n clears every register, asserted asynchronously and released through a two-flop synchroniser in each clock domain.
-     - Icarus reset test with a tick in the first cycles after reset, in ``make test``; row logic_reset once the logic bench exists.
-     - test yes, row pending
+     - Icarus reset test with a tick in the first cycles after reset, counting unknown outputs at every clk_sys edge; row logic_reset (logic testbench, ``make test`` and ``make logic``).
+     - yes
    * - L3
      - Coarse settings move the head current and the divider's operating point. At COARSE = 0, V_X drops by 1.8 U_T and the energy comes out about 7% low.
      - moderate
@@ -47,14 +47,14 @@ The architecture was reviewed once before any design work, by reading and hand c
      - The accumulator saturates within a day at low coarse settings (1.1 days at COARSE = 0).
      - moderate
      - The count is shifted right by 3 - COARSE bits before it is raised.
-     - Directed logic test at each coarse setting and at saturation, in ``make test``; logic bench cases once it exists.
-     - test yes, bench pending
+     - Logic testbench cases at each coarse setting with 65535 and 65536 edges at n = 4, and accumulator saturation without wrap; row logic_bench.
+     - yes
    * - B1
      - Decap fill leakage adds about 4 µA to the logic, which breaks the 6 µA supply limit.
      - serious
      - The flow fills with sg13g2_fill cells only, and idd simulates the routed netlist once the flow exists.
-     - Rows idd and idd_hot on the routed netlist, and the flow script's fill setting.
-     - pending (flow not built; idd runs on the synthesised netlist)
+     - Rows idd and idd_hot on the routed netlist, and the flow's fill setting (sg13g2_fill cells only).
+     - yes; idd_hot is missed at ff, 85 °C by the routed logic's own leakage and listed in the pending list
    * - B2
      - The idd testbench does not fit its CPU time. Four runs of 13,000 transistors over 5 ms exceed signoff's time-out.
      - serious
@@ -111,7 +111,7 @@ The whole chain was reviewed once more after it first ran, from its netlists, wa
      - One continuous window of standard-cell logic costs over an hour, and the unbuffered clocks set 1.3 µA of the logic's 1.59 µA.
      - serious
      - The logic's clocks reach the flip-flops through buffers. The idd testbench adds the analog chain's average current and the logic's charge per idle cycle, per CCO period, per burst cycle and in leakage over one 40 ms interval at n = 4. The logic's charges come from a transient of each standard-cell type on transistors at the run's corner and the toggles of one interval of the gate-level netlist in Icarus, because a window of the whole netlist on transistors took 31 to 38 minutes of CPU.
-     - Rows idd and idd_hot, each term printed.
+     - Rows idd and idd_hot on the routed netlist with its clock tree and fillers, each term printed.
      - yes
    * - C4
      - The rate spread came from single 20 µm² mirror units. The ladder's current reaches the rate about four times, and the whole spread was 10.0% on 28 samples against a 12% limit.
@@ -129,14 +129,14 @@ The whole chain was reviewed once more after it first ran, from its netlists, wa
      - The rate follows the supply (29.18 kHz at 1.08 V against 25.53 kHz at 1.2 V, tt, 27 °C), so a drifting rail looks like a warmer part.
      - moderate
      - The model carries the supply and the datasheet states the coefficient.
-     - Row model_agreement at tt, ss and ff; a rate sweep over VDD in the datasheet.
-     - no: the model and the datasheet come with the next work
+     - Row model_agreement at tt, ss and ff; the supply testbench's sweep over VDD in the datasheet.
+     - yes
    * - C7
      - The output mirror settles in tens of milliseconds when cold, longer than one interval, and every testbench starts from an operating point.
      - moderate
      - The logic discards the first interval after reset and after a COARSE change, and the datasheet gives the settling time from a VDD ramp and a COARSE step at ss, -40 °C.
-     - A logic testbench case and a VDD-ramp run.
-     - no: both come with the logic testbench and the datasheet
+     - Logic testbench cases of the discarded interval after reset and after COARSE changes; the settling testbenches (VDD ramp and COARSE step) in the datasheet. The ramp run shows 105 ms to a settled rate, so the datasheet asks for rst_n to be held 70 ms after power-up.
+     - yes
    * - C8
      - The Arrhenius testbench trimmed toward 0.175 eV at every coarse setting, so the COARSE = 0 energy was never measured at the part's code.
      - moderate
@@ -147,7 +147,7 @@ The whole chain was reviewed once more after it first ran, from its netlists, wa
      - A trimmed part whose rate is 8% high fills the 72-bit accumulator in about 770 days at 27 °C, COARSE = 3, n = 4, short of the 1000 days planned.
      - moderate
      - The accumulator is 76 bits wide, which holds twice the nominal rate at every coarse setting.
-     - Directed logic test of accumulator saturation in ``make test``.
+     - Logic testbench case of accumulator saturation (row logic_bench).
      - yes
    * - R2
      - No run put the extracted core into the whole circuit, so a layout shift of I_OUT would not reach the energy, count or agreement rows.
@@ -159,5 +159,5 @@ The whole chain was reviewed once more after it first ran, from its netlists, wa
      - A COARSE change reached the ladder at once but the logic's shift only at a tick, so one interval was shifted by the wrong amount (a factor of 4096 at n = 4).
      - serious
      - liarra_logic registers COARSE at the tick that opens an interval and drives the ladder from that register, so the ladder and the shift always use the same setting.
-     - Directed logic test with COARSE and nsel changed just before and just after a tick, in ``make test``.
+     - Logic testbench cases with COARSE and nsel changed just before and just after a tick (row logic_bench).
      - yes

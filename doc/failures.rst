@@ -141,9 +141,64 @@ The first drawn core ended each run of shared diffusion in a dummy finger whose 
 Ladder stepped by the logic's reset
 -----------------------------------
 
-With the ladder's COARSE pins driven from the logic's coarse register, reset cleared the register, so the ladder ran at COARSE = 0 until the reset synchroniser released and the register loaded the pin, 152 µs later (whole testbench, tt, 27 °C, schematic, read from its VCD). Each reset then stepped ΔV by 3/7 and restarted the divider's slow settling when cold. The ladder now sees the COARSE pin directly until the first tick, reset included, and the register only from the first tick on. The directed logic test checks coarse_out against COARSE during reset.
+With the ladder's COARSE pins driven from the logic's coarse register, reset cleared the register, so the ladder ran at COARSE = 0 until the reset synchroniser released and the register loaded the pin, 152 µs later (whole testbench, tt, 27 °C, schematic, read from its VCD). Each reset then stepped ΔV by 3/7 and restarted the divider's slow settling when cold. The ladder now sees the COARSE pin directly until the first tick, reset included, and the register only from the first tick on. The logic testbench checks coarse_out against COARSE during reset.
 
 Start-up testbench too short for the slowest ring
 -------------------------------------------------
 
 After the mirrors were resized, the untrimmed part at ss, 1.08 V, -40 °C ran at 1.15 kHz (period 0.87 ms), and the start-up testbench's 6 ms held seven rising edges where its measure needs eight, so the row gave no figure (CI run in a clean clone, schematic ladder and ring, extracted core). The testbench now runs 9 ms, and start-up reads 1.36 nominal periods (signoff sim, ss).
+
+Directed logic test after the discarded interval
+------------------------------------------------
+
+When the logic began to discard the interval opened by the first tick after reset or at a new coarse setting, the directed logic test failed 58 of its 500 checks (Icarus, RTL alone). Its reference still accumulated every interval after the first tick, so it expected a burst where the logic correctly took none. The test was replaced by the logic testbench, whose reference applies the same rule: the closing tick of a discarded interval updates count but sets no flag, starts no burst and leaves the accumulator alone. Its discard comes from the first tick after reset, or from a tick at which COARSE differs from the setting held for the interval that it closes. The testbench then reported 0 failures in 1725 checks (``signoff sim`` of the logic testbench, RTL with the real-number model).
+
+Model with linear temperature terms
+-----------------------------------
+
+The first model fitted the slope factor η and the divider's gain as straight lines in temperature, and departed from the core run by up to 4.6%, because η rises faster above 27 °C and the gain climbs 4% at 85 °C. The same run took the CCO's temperature terms from the wrong point, because its table lookup compared currents with an absolute tolerance of 1e-9 and every input current lies below 1 nA. The model then ran seven times too fast at 85 °C, and model_agreement was missed at 9.5% (18.73 kHz against 17.10 kHz at code 9, model testbench, signoff sim at tt, schematic ladder and ring with the extracted core). Lookups now compare to a relative tolerance, and η and the gain are parabolas in temperature (2.4% largest departure). The next run met the row at 4.39%, too close to its limit, because the CCO's power law was a regression line that missed the reference current by 2.4%. The CCO term now passes through the measured reference current, with ln f a parabola in ln I, and model_agreement reads 2.09% at tt.
+
+Model history testbench started cold
+------------------------------------
+
+A history that began at -40 °C gave unknown counts and an unknown accumulator from the first interval on (model testbench, Icarus, RTL logic with the fitted model). rst_n was low from its declaration, so it made no falling edge, and the logic's CCO domain was cleared only by ring edges during reset. At 3 kHz the ring gave none within the 2.25 clk_sys cycles of reset, and the Gray counter was never cleared. The testbench now drives reset low after time zero, as a power-on reset does.
+
+Dose history through signoff's parameters
+-----------------------------------------
+
+``make dose`` first handed the history file to the model testbench as ``--at history=PATH``. signoff writes every such parameter as a .param line into each deck's header, so ngspice stopped on the ladder deck with "Formula() error", and n arrived as 2.0, which the dose reference refused. The file now goes through the environment (LIARRA_HISTORY), and the testbench takes a whole n from signoff's real number.
+
+Output to the ladder timed as a host output
+-------------------------------------------
+
+The first run of the logic through the stock OpenROAD flow reported a worst setup slack of -6084 ns (slow corner, flow extraction of the routed logic). Every output had an output delay of a fifth of the clk_sys period, and coarse_out, which follows the COARSE pin through gates until the first tick, also had the 20 ns bound of the asynchronous inputs, so the output delay was subtracted from that bound. coarse_out drives the ladder and has no clock there. It now has a 20 ns bound alone, and only the outputs that the host reads on clk_sys have output delays. The worst setup slack is now 17.96 ns, on coarse_out at the slow corner.
+
+Clock tree of the largest buffers
+---------------------------------
+
+With the platform's choice of clock buffers the tree of the routed logic held 94 sg13g2_buf_16 and 10 sg13g2_buf_8 (stock OpenROAD flow, 40% utilisation). Liberty gives sg13g2_buf_16 1385 pW of leakage at typical against 337 pW for sg13g2_buf_4, and the clocks run at 32.768 kHz and at most about 200 kHz, so their skew costs nothing. The tree is now built from sg13g2_buf_4 and sg13g2_buf_2 (92 and 2 of them), and the worst hold slack is 0.118 ns at the fast corner.
+
+Supply current of the routed logic when hot
+-------------------------------------------
+
+The idd testbench now simulates the routed logic, which holds 2910 cells and 5080 fillers against 1810 cells in the Yosys netlist. The flow's own synthesis maps the RTL to 2521 cells (425 inverters against 158), and it adds 125 cells of clock tree with its dummy loads and 264 buffers for Liberty's fanout limit of 8. At tt, 27 °C the supply current was 0.939 µA against the 6 µA limit, with 0.237 µA in the analog chain and 0.372 µA of the logic's leakage (signoff sim, schematic chain with the extracted core). At ff, 85 °C it was 20.33 µA against the 10 µA of the stretch row idd_hot, with 19.42 µA of leakage, of which the 284 flip-flops draw 6.80 µA, the 92 sg13g2_buf_4 of the clock tree 1.58 µA and the 264 repair buffers 1.48 µA. The Yosys netlist had given 14.91 µA. The fillers hold no devices and add nothing. The stretch row stays open, and it needs a smaller logic or a supply that is cut from the multiplier and the adder between bursts.
+
+One discarded interval against the cold power-up
+------------------------------------------------
+
+The logic discards one interval after reset, which the cold settling of the divider's output node was expected to cover. A VDD ramp at ss, -40 °C, 1.08 V, fine code 0 stalled the ring for about 83 ms and reached a rate within 1% of the settled 4.589 kHz only 105.0 ms after the ramp (settling_power testbench, signoff sim, schematic ladder and ring with the extracted core). A first tick soon after power-up would therefore close the discarded interval at about 40 ms and open an accumulated one that still reads low. A COARSE step from 2 to 3 settled in 21.1 ms, within the discarded interval. The datasheet now asks for rst_n to be held at least 70 ms after VDD reaches 1.08 V. Counting the discarded intervals in the logic was left for a later revision.
+
+Model trimmed one to two codes from the chain
+---------------------------------------------
+
+The same trim on the model picked code 8 at tt, where the chain picks code 6, because the model's rate energy is about 3.5% lower at a given code (0.1664 eV at code 6 against the chain's 0.1726 eV; model testbench and Arrhenius testbench, signoff sim at tt, schematic ladder and ring with the extracted core). The model's block fits depart from their runs by at most 0.15% in the ladder and 2.4% in the core at tt, so the energy gap was not traced to one block. model_agreement compares the two at the model's code, where they agree within 2.1%, and dose_ea is met, so the gap is kept here for the next revision of the model.
+
+Transistor windows of the logic after the discarded interval
+------------------------------------------------------------
+
+The logic's windows on transistors (``make idd-transistors``, deck ``benches/idd_logic.sp``) open the interval with the first tick after reset and close it with the second, so with the discarded interval their burst window now holds no burst. The deck was not rerun after the change. It needs a third tick before its burst window, and it stays in the pending list until then. The idd testbench's own activity run gained that tick and measures the burst.
+
+Trims repeated by every testbench of a run
+------------------------------------------
+
+Every chain testbench of one corner trims the part with the same rate decks, and testbenches start together, so the memo of chain frequencies rarely held a deck when the next testbench needed it. Decks of one corner at two temperatures never matched at all, because the sign-off header's title names the temperature, so the chain now leaves the header's comment lines out. The first to need a deck now claims it with a lock file beside its memo, and the others wait for the memo, polling once a second for at most 7200 polls. A lock whose process has gone is taken over. In a test of two supply runs started together at tt, 50 °C, the second took all eight trim decks and the five supply decks from the memo.

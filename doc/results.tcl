@@ -1,5 +1,6 @@
-# Writes the README's table of results from the last whole signoff run:
-# tclsh doc/results.tcl [build/signoff/liarra] [README.md]
+# Writes the table of results from the last whole signoff run into the
+# README (worst of each row) or into an .rst file (each row at each corner):
+# tclsh doc/results.tcl [build/signoff/liarra] [README.md | doc/datasheet.rst]
 set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff/liarra"}]
 set readme [expr {[llength $argv] > 1 ? [lindex $argv 1] : "README.md"}]
 
@@ -25,11 +26,15 @@ foreach {-> name} [regexp -all -inline {\[\[spec\]\]\s*\nname\s*=\s*"([^"]+)"} [
     lappend names $name
 }
 
-# the netlist each value came from
+# the netlist each value came from, and each row's values by place; the
+# samples of one row and corner count as one place
 set sources [dict create]
+set places [dict create]
 foreach line [lrange [split [string trim [slurp $run/spec/values.csv]] "\n"] 1 end] {
     lassign [csv_fields $line] row where value unit netlist
     dict set sources $row [dict get {schematic schematic extracted "extracted layout" model model} $netlist]
+    regsub { sample [0-9]+$} $where "" where
+    dict lappend places $row $where $value
 }
 
 set rows {}
@@ -49,17 +54,50 @@ regexp {"version":\s*"([^"]+)"} $report -> version
 set when [clock format [file mtime $run/report.json] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set commit [string trim [exec git rev-parse --short HEAD]]
 
-set table "Figures of the signoff run of $when on commit $commit (signoff $version, verdict $verdict), written by doc/results.tcl.\n\n"
-append table "| Row | Limit | Worst | Unit | Where | Source | Status |\n|---|---|---|---|---|---|---|\n"
-foreach name $names row $rows {
-    lassign $row about limit worst unit where least greatest status
-    set source [expr {[dict exists $sources $name] ? [dict get $sources $name] : "none"}]
-    append table "| $name | $limit | $worst | $unit | $where | $source | $status |\n"
+set heading "Figures of the signoff run of $when on commit $commit (signoff $version, verdict $verdict), written by doc/results.tcl."
+if {[file extension $readme] eq ".rst"} {
+    set table "\n$heading\n\n.. list-table::\n   :header-rows: 1\n\n"
+    foreach cell {Row Limit Value Unit Where Source} {
+        append table "   [expr {$cell eq "Row" ? "*" : " "}] - $cell\n"
+    }
+    foreach name $names row $rows {
+        lassign $row about limit worst unit where least greatest status
+        set source [expr {[dict exists $sources $name] ? [dict get $sources $name] : "none"}]
+        if {![dict exists $places $name]} {
+            append table "   * - $name\n     - $limit\n     - not measured\n     - $unit\n     - \n     - none\n"
+            continue
+        }
+        set values [dict get $places $name]
+        foreach place [lsort -unique [dict keys $values]] {
+            set found {}
+            foreach {key value} $values {
+                if {$key eq $place} {
+                    lappend found [format %.5g $value]
+                }
+            }
+            set shown [lindex $found 0]
+            if {[llength $found] > 1} {
+                set shown "[llength $found] samples, [::tcl::mathfunc::min {*}$found] to [::tcl::mathfunc::max {*}$found]"
+            }
+            append table "   * - $name\n     - $limit\n     - $shown\n     - $unit\n     - $place\n     - $source\n"
+        }
+    }
+    append table "\n"
+    set begin ".. results: begin"
+    set end ".. results: end"
+} else {
+    set table "$heading\n\n"
+    append table "| Row | Limit | Worst | Unit | Where | Source | Status |\n|---|---|---|---|---|---|---|\n"
+    foreach name $names row $rows {
+        lassign $row about limit worst unit where least greatest status
+        set source [expr {[dict exists $sources $name] ? [dict get $sources $name] : "none"}]
+        append table "| $name | $limit | $worst | $unit | $where | $source | $status |\n"
+    }
+    set begin "<!-- results: begin -->"
+    set end "<!-- results: end -->"
 }
 
 set text [slurp $readme]
-set begin "<!-- results: begin -->"
-set end "<!-- results: end -->"
 set first [string first $begin $text]
 set last [string first $end $text]
 if {$first < 0 || $last < $first} {

@@ -1,8 +1,7 @@
 LOGIC_RTL := rtl/liarra_logic.sv
 LOGIC_STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
-LOGIC_TESTS := reset_tb directed_tb
 
-.PHONY: logic-cosim logic-cells logic-test
+.PHONY: logic-cosim logic-cells logic-test routed flow flow-picture
 
 logic-cosim: build/logic/liarra_logic_cosim.so
 logic-cells: build/logic/liarra_logic.spice
@@ -25,10 +24,36 @@ build/logic/liarra_logic.spice: $(LOGIC_RTL) logic/synth.ys logic/stdcell_spice.
 	  build/logic/liarra_logic_cells.v || { rm -f $@; exit 1; }
 
 logic-test:
-	@mkdir -p build/logic
-	@status=0; \
-	for test in $(LOGIC_TESTS); do \
-	  iverilog -g2012 -o build/logic/$$test.vvp $(LOGIC_RTL) tests/logic/$$test.sv && \
-	  vvp -n build/logic/$$test.vvp || status=1; \
-	done; \
-	exit $$status
+	SIGNOFF_DIR=build/logic/bench tclsh benches/logic.tcl strict
+
+# the stock OpenROAD flow, once, as a build step: the flow bench reads its
+# reports and the supply-current testbench its routed netlist
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_SOURCES := $(LOGIC_RTL) $(wildcard logic/flow/*.mk logic/flow/*.sdc logic/flow/*.tcl)
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/liarra_logic/base
+LOGIC_ROUTED := build/flow/liarra_logic_routed.v
+
+build: $(LOGIC_ROUTED)
+
+routed: $(LOGIC_ROUTED)
+
+# the flow's make runs apart from this one, so no variable given here
+# reaches it; it gets 3 threads
+$(LOGIC_ROUTED): $(FLOW_SOURCES)
+	rm -rf build/flow
+	@mkdir -p build/flow
+	@start=$$(date +%s); \
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/logic/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/build/flow NUM_CORES=3 finish >build/flow/flow.log 2>&1 \
+	  || { tail -30 build/flow/flow.log; exit 1; }; \
+	echo "flow_wall_s = $$(( $$(date +%s) - start ))" | tee build/flow/wall.txt
+	FLOW_RESULTS=$(FLOW_RESULTS) FLOW_TIMING=build/flow/liarra_logic_timing.rpt FLOW_NETLIST=$@.part \
+	  openroad -no_init -threads 1 -exit logic/flow/report.tcl >build/flow/report.log 2>&1 \
+	  || { tail -20 build/flow/report.log; rm -f $@.part; exit 1; }
+	mv $@.part $@
+
+flow: $(LOGIC_ROUTED)
+	signoff sim $(CONFIG) flow --corner tt
+
+flow-picture: $(LOGIC_ROUTED)
+	$(PYTHON_EXE) layout/picture.py $(FLOW_RESULTS)/6_final.gds doc/liarra_logic_routed.png 600 600

@@ -90,6 +90,7 @@ module liarra_logic (
   logic [76:0] total;
   logic [17:0] baseline;
   logic        opened;
+  logic        discard;
   logic [1:0]  nsel_run;
   logic [1:0]  coarse_held;
 
@@ -114,6 +115,7 @@ module liarra_logic (
       product      <= '0;
       baseline     <= '0;
       opened       <= 1'b0;
+      discard      <= 1'b0;
       nsel_run     <= '0;
       coarse_held  <= '0;
       count        <= '0;
@@ -135,11 +137,16 @@ module liarra_logic (
             coarse_held <= coarse;
           end
 
+          // The divider's output node takes tens of milliseconds to settle
+          // when cold, so the interval opened after reset or at a new coarse
+          // setting is counted but never accumulated.
           if (tick_edge) begin
             baseline <= sample;
             opened   <= 1'b1;
-            if (opened) begin
-              count        <= count_next;
+            discard  <= !opened || coarse != coarse_held;
+            if (opened)
+              count <= count_next;
+            if (opened && !discard) begin
               saturated    <= saturated | over_range;
               multiplicand <= {16'd0, scaled};
               product      <= {48'd0, scaled};

@@ -1,6 +1,9 @@
 namespace eval ::liarra {}
 
-# instances, ports and aliases of a gate-level Verilog netlist from Yosys
+# Instances, ports and aliases of a gate-level Verilog netlist from Yosys or
+# OpenROAD. A bus port is listed bit by bit, as its pins name it (acc[3]), and
+# under vectors with its bits from the one declared on the right. Fillers
+# have no pins.
 proc ::liarra::gate_netlist {path} {
     set text [read_text $path "gate netlist"]
 
@@ -8,10 +11,12 @@ proc ::liarra::gate_netlist {path} {
     foreach {whole type name body} [regexp -all -inline {\n\s*(sg13g2_\w+)\s+(\S+)\s*\(([^;]*)\);} $text] {
         set pins [dict create]
         foreach {pair pin net} [regexp -all -inline {\.(\w+)\(\s*([^\s()]*)\s*\)} $body] {
-            dict set pins $pin $net
+            if {$net ne ""} {
+                dict set pins $pin $net
+            }
         }
-        if {[dict size $pins] == 0} {
-            error "gate netlist $path: instance $name of $type has no pins"
+        if {[dict size $pins] == 0 && [string trim $body] ne ""} {
+            error "gate netlist $path: unreadable pins of instance $name of $type"
         }
         dict set instances $name [dict create type $type pins $pins]
     }
@@ -20,9 +25,22 @@ proc ::liarra::gate_netlist {path} {
     }
 
     set ports [dict create]
-    foreach {whole direction names} [regexp -all -inline {\n\s*(input|output)\s+([^;]+);} $text] {
+    set vectors [dict create]
+    foreach {whole direction range names} [regexp -all -inline {\n\s*(input|output)\s+(\[\s*\d+\s*:\s*\d+\s*\])?\s*([^;]+);} $text] {
         foreach name [split $names ,] {
-            dict set ports [string trim $name] $direction
+            set name [string trim $name]
+            if {$range eq ""} {
+                dict set ports $name $direction
+                continue
+            }
+            regexp {(\d+)\s*:\s*(\d+)} $range -> left right
+            set step [expr {$left >= $right ? 1 : -1}]
+            set bits {}
+            for {set bit $right} {$bit != $left + $step} {incr bit $step} {
+                dict set ports "$name\[$bit\]" $direction
+                lappend bits "$name\[$bit\]"
+            }
+            dict set vectors $name $bits
         }
     }
 
@@ -31,7 +49,7 @@ proc ::liarra::gate_netlist {path} {
     foreach {whole left right} [regexp -all -inline {\n\s*assign\s+(\S+)\s*=\s*(\S+)\s*;} $text] {
         dict set aliases $left $right
     }
-    dict create instances $instances ports $ports aliases $aliases
+    dict create instances $instances ports $ports vectors $vectors aliases $aliases
 }
 
 proc ::liarra::value_or {dictionary key default} {
@@ -107,7 +125,7 @@ proc ::liarra::activity_charge {vcd netlist table vdd port_load_f burst_from bur
     # each net's first value starts it, and its later moves make the steps
     set values [dict create]
     set steps [dict create]
-    dict for {signal changes} [read_vcd $vcd] {
+    dict for {signal changes} [vcd_bits [read_vcd $vcd] [value_or $netlist vectors {}]] {
         set net [net_name $netlist $signal]
         foreach {time level} $changes {
             if {![dict exists $values $net]} {
@@ -161,6 +179,29 @@ proc ::liarra::activity_charge {vcd netlist table vdd port_load_f burst_from bur
         leak_a $leak_a {*}$totals first_s [lindex $times 0] last_s [lindex $times end]
 }
 
+# a bus port's changes split into its bits, an unknown bus making every bit unknown
+proc ::liarra::vcd_bits {changes vectors} {
+    set split [dict create]
+    dict for {signal list} $changes {
+        if {![dict exists $vectors $signal]} {
+            dict set split $signal $list
+            continue
+        }
+        set bits [dict get $vectors $signal]
+        foreach {time value} $list {
+            if {$value ne "x" && ($value < 0 || $value >= 2 ** [llength $bits])} {
+                error "activity: bus $signal of [llength $bits] bits holds $value at $time s"
+            }
+            set index 0
+            foreach bit $bits {
+                dict lappend split $bit $time [expr {$value eq "x" ? "x" : ($value >> $index) & 1}]
+                incr index
+            }
+        }
+    }
+    return $split
+}
+
 # charge of one time step: the rising nets' loads, then the cells on the moved nets
 proc ::liarra::activity_step {context moved} {
     dict with context {}
@@ -179,13 +220,16 @@ proc ::liarra::activity_step {context moved} {
 
     # With zero delays two inputs of a cell can move in one step. The
     # output's move goes to the first of them that can move it alone, and an
-    # arc that one input cannot make alone takes its other form.
+    # arc that one input cannot make alone takes its other form. An open
+    # output, as on the clock tree's dummy loads, is taken to move only where
+    # the input always moves it (an inverter or a buffer).
     set attributed [dict create]
     set substituted 0
     dict for {name moves} $touched {
         set output_net [dict get $instances $name output_net]
         set chosen -1
-        if {$output_net ne "" && [dict exists $moved $output_net]} {
+        set open [expr {$output_net eq ""}]
+        if {!$open && [dict exists $moved $output_net]} {
             dict set attributed $name 1
             set chosen 0
             set index 0
@@ -202,7 +246,9 @@ proc ::liarra::activity_step {context moved} {
         foreach move $moves {
             lassign $move type pin direction
             set toggled [expr {$index == $chosen}]
-            if {![dict exists $table $type arcs "$pin $direction $toggled"]} {
+            if {$open} {
+                set toggled [expr {![dict exists $table $type arcs "$pin $direction 0"]}]
+            } elseif {![dict exists $table $type arcs "$pin $direction $toggled"]} {
                 set toggled [expr {!$toggled}]
                 incr substituted
             }

@@ -29,6 +29,18 @@ foreach argument $argv {
                 lappend problems "TEMP=$value is not a temperature; allowed: numbers from -55 to 125 (C), specified -40 to 85"
             }
         }
+        N {
+            if {$value ni {1 2 4}} {
+                lappend problems "N=$value is not a power of the dose; allowed: 1, 2 or 4"
+            }
+        }
+        HISTORY {
+            set root [file dirname [file dirname [file normalize [info script]]]]
+            source [file join $root tcl liarra.tcl]
+            if {[catch {::liarra::read_history [file join $root $value]} problem]} {
+                lappend problems "HISTORY=$value is not a temperature history: $problem"
+            }
+        }
         default {
             lappend problems "unknown argument $name"
         }

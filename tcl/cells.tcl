@@ -4,6 +4,7 @@ namespace eval ::liarra {}
 # row every half slot. Columns: v(sK) for drive source K, q:TYPE:vdd for the
 # charge drawn from a cell's supply, q:TYPE:PIN:sK for the charge into an
 # input driven from sK, v:TYPE:PIN for the output. Charges are cumulative.
+# A cell with only its supply column is a filler or a decap.
 proc ::liarra::cell_table {path vdd load_f} {
     foreach {name value} [list vdd $vdd load_f $load_f] {
         if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
@@ -53,10 +54,11 @@ proc ::liarra::cell_table {path vdd load_f} {
         error "cell table $path: no cells"
     }
     dict for {type cell} $cells {
-        foreach part {supply output} {
-            if {![dict exists $cell $part]} {
-                error "cell table $path: $type has no $part column"
-            }
+        if {![dict exists $cell supply]} {
+            error "cell table $path: $type has no supply column"
+        }
+        if {![dict exists $cell output] && [dict exists $cell pins]} {
+            error "cell table $path: $type has no output column"
         }
         set count [expr {[dict exists $cell pins] ? [dict size [dict get $cell pins]] : 0}]
         for {set source 0} {$source < $count} {incr source} {
@@ -121,8 +123,13 @@ proc ::liarra::cell_table {path vdd load_f} {
     set table [dict create]
     dict for {type cell} $cells {
         set supply [dict get $columns [dict get $cell supply]]
-        lassign [dict get $cell output] output name
-        set output_wave [dict get $columns $name]
+        if {[dict exists $cell output]} {
+            lassign [dict get $cell output] output name
+            set output_wave [dict get $columns $name]
+        } else {
+            set output ""
+            set output_wave [lrepeat $rows 0.0]
+        }
         set inputs {}
         set levels {}
         set charges {}

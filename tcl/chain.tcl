@@ -12,6 +12,11 @@ proc ::liarra::chain::header {temp vdd} {
     close $channel
     set out {}
     foreach line $lines {
+        # its title names the run's corner and temperature, which would keep
+        # the memo from matching a deck of another testbench
+        if {[regexp {^\s*\*} $line]} {
+            continue
+        }
         if {[regexp -nocase {^\s*\.temp\s} $line]} {
             set line ".temp $temp"
         } elseif {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
@@ -157,18 +162,24 @@ wrdata @name.txt v(clkout)
 .endc}]
         set text [deck "chain rate" $temp $vdd $code $coarse $body]
         set memo [memo_path $text]
-        if {[memo_read $memo $name frequency]} {
+        if {![memo_claim $memo] && [memo_read $memo $name frequency]} {
             dict set frequencies $key $frequency
             return $frequency
         }
         set before $repeated
-        retry_small_steps $name $text
-        set wave [::liarra::read_wrdata [file join $::env(SIGNOFF_DIR) $name.txt] $stop]
-        set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] \
-            [expr {0.3 * $vdd}] [expr {0.7 * $vdd}]]
+        try {
+            retry_small_steps $name $text
+            set wave [::liarra::read_wrdata [file join $::env(SIGNOFF_DIR) $name.txt] $stop]
+            set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] \
+                [expr {0.3 * $vdd}] [expr {0.7 * $vdd}]]
+            if {[llength $edges] >= 6} {
+                set frequency [::liarra::edge_frequency $edges 2]
+                memo_write $memo $frequency [expr {$repeated - $before}]
+            }
+        } finally {
+            file delete -- $memo.lock
+        }
         if {[llength $edges] >= 6} {
-            set frequency [::liarra::edge_frequency $edges 2]
-            memo_write $memo $frequency [expr {$repeated - $before}]
             dict set frequencies $key $frequency
             return $frequency
         }
@@ -218,6 +229,36 @@ proc ::liarra::chain::content_key {text folder depth} {
         append keyed $line "\n"
     }
     lindex [exec md5sum << $keyed] 0
+}
+
+# Testbenches of one run start together and trim at the same corner, so
+# the first to need a deck claims it with a lock file holding its process
+# id, and the others wait for its memo. A lock whose process has gone is
+# taken over. Returns 1 when the caller holds the claim and must simulate.
+proc ::liarra::chain::memo_claim {memo {polls 7200}} {
+    file mkdir [file dirname $memo]
+    set lock $memo.lock
+    for {set poll 0} {$poll < $polls} {incr poll} {
+        if {[file exists $memo]} {
+            return 0
+        }
+        if {![catch {open $lock {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            if {[file exists $memo]} {
+                file delete -- $lock
+                return 0
+            }
+            return 1
+        }
+        if {![catch {string trim [::liarra::read_text $lock "memo lock"]} owner] && [string is integer -strict $owner]
+            && ![file exists /proc/$owner]} {
+            file delete -- $lock
+            continue
+        }
+        after 1000
+    }
+    error "memo: [file tail $lock] still held after $polls polls"
 }
 
 proc ::liarra::chain::memo_read {memo name frequency_name} {
@@ -274,6 +315,7 @@ proc ::liarra::chain::trim {{coarse 3}} {
 # d_cosim, over one interval for each power in the list
 namespace eval ::liarra::chain {
     variable sys_period [expr {1.0 / 32768}]
+    variable discarded_cycles 16
 }
 
 # the product's 40 ms interval below 0 C, where the count row is judged, and
@@ -318,12 +360,13 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycl
 
     # ticks in the low half of clk_sys, an interval of whole cycles apart; the
     # first comes six expected CCO periods after reset, so that the ring runs
-    # and the counter's reset has left its synchroniser
+    # and the counter's reset has left its synchroniser. The logic discards the
+    # interval that the first tick opens, so that one is kept short
     set release [expr {2.25 * $sys_period}]
     set lead [expr {0.75 + max(12, ceil(2.25 + 6.0 / ([expected_hz $temp] * $sys_period)))}]
-    set ticks {}
+    set ticks [list [expr {$lead * $sys_period}]]
     for {set index 0} {$index <= [llength $powers]} {incr index} {
-        lappend ticks [expr {($lead + $index * $interval_cycles) * $sys_period}]
+        lappend ticks [expr {($lead + $::liarra::chain::discarded_cycles + $index * $interval_cycles) * $sys_period}]
     }
     set stop [expr {[lindex $ticks end] + 72 * $sys_period}]
 
@@ -348,7 +391,7 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycl
 
     # nsel is taken at the tick that opens its interval, so it changes ten
     # cycles before that tick
-    foreach power $powers tick [lrange $ticks 0 end-1] {
+    foreach power $powers tick [lrange $ticks 1 end-1] {
         set select [dict get {1 1 2 2 4 3} $power]
         change changes [expr {$tick - 10 * $sys_period}] \
             nsel1 [expr {($select >> 1) & 1}] nsel0 [expr {$select & 1}]
@@ -439,11 +482,12 @@ proc ::liarra::chain::rising_times {changes name} {
 proc ::liarra::chain::analyse {changes edges ticks powers coarse interval_cycles} {
     set sys_edges [rising_times $changes d_clk_sys]
 
-    # the first count update fixes the logic's latency after its tick
+    # the first count update after the discarded interval fixes the logic's
+    # latency after its tick
     set first_change {}
     for {set bit 0} {$bit < 16} {incr bit} {
         foreach {time level} [dict get $changes count$bit] {
-            if {$time > [lindex $ticks 1] && ($first_change eq "" || $time < $first_change)} {
+            if {$time > [lindex $ticks 2] && ($first_change eq "" || $time < $first_change)} {
                 set first_change $time
             }
         }

@@ -35,3 +35,12 @@ check_error "cell without its supply" {::liarra::cell_table [file join $cases ce
 check_error "cell without an input column" {::liarra::cell_table [file join $cases cells_no_pin.txt] 1.2 5e-15} "*sg13g2_nand2_1 changed in slot 3*"
 check_error "garbled supply voltage" {::liarra::cell_table [file join $cases cells_known.txt] 1.2V 5e-15} "*vdd*not a positive number*"
 check_error "supply unlike the file's" {::liarra::cell_table [file join $cases cells_known.txt] 1.32 5e-15} "*neither rail of 1.32 V*"
+
+# fillers and decaps: leakage alone, a decap's 20 pA and a filler's nothing
+set fill_table [::liarra::cell_table [file join $cases cells_fill.txt] 1.2 5e-15]
+check "filler has no pins" {list [dict get $fill_table sg13g2_fill_1 inputs] [dict get $fill_table sg13g2_fill_1 output]} {{} {}}
+check_near "filler leaks nothing" {dict get $fill_table sg13g2_fill_1 leak_a} 0 1e-18
+check_near "decap leakage" {dict get $fill_table sg13g2_decap_4 leak_a} 20e-12 1e-16
+check_near "inverter unchanged beside them" {dict get $fill_table sg13g2_inv_1 leak_a} 60e-12 1e-16
+check_error "cell with inputs and no output" {::liarra::cell_table [file join $cases cells_no_output.txt] 1.2 5e-15} \
+    "*sg13g2_inv_1 has no output column*"

@@ -24,3 +24,20 @@ close $channel
 file delete $path
 check "one stimulus line a time, changes at the same time merged" {lrange $lines 1 end} \
     [list "0.000000000e+00 1s 0s 0s 0s 0s 1s 0s" "1.500000000e-05 0s 1s 0s 0s 0s 1s 0s"]
+
+# memo claims between testbenches of one run
+set folder [file join [file dirname [file tempfile scratch]] liarra_memo_[pid]]
+file delete $scratch
+file mkdir $folder
+set memo [file join $folder deck.txt]
+check "a free deck is claimed" {::liarra::chain::memo_claim $memo 2} 1
+check "the claim holds this process id" {string trim [::liarra::read_text $memo.lock lock]} [pid]
+check_error "a live claim is waited for, a count of polls at most" {::liarra::chain::memo_claim $memo 2} "*still held after 2 polls*"
+set channel [open $memo.lock w]
+puts $channel 999999999
+close $channel
+check "a claim of a process that has gone is taken over" {::liarra::chain::memo_claim $memo 2} 1
+file delete $memo.lock
+::liarra::chain::memo_write $memo 1234.5 0
+check "a deck with a memo needs no claim" {::liarra::chain::memo_claim $memo 2} 0
+file delete -force $folder

@@ -30,12 +30,25 @@ module reset_tb;
     forever #733 clk_cco = ~clk_cco;
   end
 
-  int unknown;
+  // unknown output bits, from the assertion of reset to the end
   logic [95:0] outputs;
+  logic [95:0] ever_unknown = '0;
+  logic        watching = 1'b0;
+  int          unknown;
+
+  assign outputs = {coarse_out, overrun, saturated, count, acc};
+
+  task automatic look;
+    for (int i = 0; i < 96; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) ever_unknown[i] = 1'b1;
+  endtask
+
+  always @(negedge clk_sys)
+    if (watching) look();
 
   initial begin
     if ($test$plusargs("vcd")) begin
-      $dumpfile("build/logic/reset_tb.vcd");
+      $dumpfile("reset_tb.vcd");
       $dumpvars(0, reset_tb);
     end
 
@@ -45,24 +58,29 @@ module reset_tb;
 
     // reset from an unknown state with both clocks running
     #1 rst_n = 1'b0;
+    #1 watching = 1'b1;
+    look();
     #150000 rst_n = 1'b1;
 
-    // tick in the first clk_sys cycles after release
+    // tick in the first clk_sys cycles after release, before the
+    // synchroniser lets it through
     #20000 tick = 1'b1;
     #100000 tick = 1'b0;
 
-    // second tick closes the first interval, then the whole burst
+    // the second tick closes the discarded first interval, the third closes
+    // a counted one and runs the whole n = 4 burst
+    #600000 tick = 1'b1;
+    #100000 tick = 1'b0;
     #600000 tick = 1'b1;
     #100000 tick = 1'b0;
     #2500000;
+    look();
 
-    outputs = {coarse_out, overrun, saturated, count, acc};
     unknown = 0;
     for (int i = 0; i < 96; i++)
-      if ($isunknown(outputs[i])) unknown++;
+      if (ever_unknown[i]) unknown++;
 
-    $display("count = %0d", count);
-    $display("acc = %0d", acc);
+    $display("final count %0d, acc %0d", count, acc);
     $display("unknown_outputs = %0d", unknown);
     if (unknown != 0) $fatal(1, "outputs unknown after reset");
     $finish(0);

@@ -1,0 +1,66 @@
+* liarra model, ladder delta V against temperature, coarse setting and fine code
+.include model_ladder_setup.spice
+
+vsupply vdd 0 {vdd}
+
+* reference with a finite output impedance
+iref vdd iref 100n
+rref vdd iref 1G
+
+* trim pins through a pad's source resistance, set by the control loop
+vcoarse1 coarse1_source 0 {vdd}
+vcoarse0 coarse0_source 0 {vdd}
+vfine3 fine3_source 0 0
+vfine2 fine2_source 0 {vdd}
+vfine1 fine1_source 0 {vdd}
+vfine0 fine0_source 0 0
+rcoarse1 coarse1_source coarse1 10k
+rcoarse0 coarse0_source coarse0 10k
+rfine3 fine3_source fine3 10k
+rfine2 fine2_source fine2 10k
+rfine1 fine1_source fine1 10k
+rfine0 fine0_source fine0 10k
+
+* the core loads the gates, and the ring's input diode loads the core
+xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 itail vdd 0 liarra_ladder
+xcore vg1 vg2 itail iout vdd 0 liarra_core
+xload iout iout 0 0 sg13_hv_nmos w=4u l=50u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xwire_vg1 vg1 0 cparasitic c=5f
+xwire_vg2 vg2 0 cparasitic c=5f
+xwire_itail itail 0 cparasitic c=5f
+xwire_iout iout 0 cparasitic c=5f
+
+.csparam supply = {vdd}
+
+.control
+set num_threads=1
+
+* every code at the top setting and 27 C, three codes at the top setting
+* elsewhere, and the nominal code at the other settings
+foreach celsius 27 -40 0 85
+  option temp = $celsius
+  foreach coarse 3 2 1 0
+    let c1 = supply * floor($coarse / 2)
+    let c0 = supply * ($coarse - 2 * floor($coarse / 2))
+    alter vcoarse1 dc = $&c1
+    alter vcoarse0 dc = $&c0
+    foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let wanted = ($coarse = 3 & ($celsius = 27 | $code = 0 | $code = 15)) | $code = 6
+      if wanted
+        let f3 = supply * floor($code / 8)
+        let f2 = supply * (floor($code / 4) - 2 * floor($code / 8))
+        let f1 = supply * (floor($code / 2) - 2 * floor($code / 4))
+        let f0 = supply * ($code - 2 * floor($code / 2))
+        alter vfine3 dc = $&f3
+        alter vfine2 dc = $&f2
+        alter vfine1 dc = $&f1
+        alter vfine0 dc = $&f0
+        op
+        let dv = v(vg2) - v(vg1)
+        echo "ladder $celsius $coarse $code $&dv"
+      end
+    end
+  end
+end
+.endc
+.end

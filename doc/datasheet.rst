@@ -1,0 +1,225 @@
+Liarra thermal-dose macro
+=========================
+
+Liarra accumulates the consumed life of temperature-sensitive goods. A pair of subthreshold pMOS devices whose gates differ by ΔV carries currents in the ratio exp(ΔV/ηU_T), and a translinear divider turns that ratio into an output current I_OUT = G·I_TAIL·I_D2/I_D1 whose temperature law is Arrhenius near 0.175 eV. A current-starved ring oscillator (CCO) converts I_OUT into pulses. The logic counts the pulses of each 40 ms interval, raises the count to n = 1, 2 or 4 and adds it to a saturating 76-bit accumulator, so the dose carries n times the analog energy, up to 0.70 eV. The macro is built in IHP SG13G2 for a 1.08 V to 1.32 V rail over -40 °C to 85 °C.
+
+.. code-block:: text
+
+               IREF    COARSE[1:0] FINE[3:0]                      EN
+                 |          |         |                            |
+            +----v----------v---------v---+   VG1, VG2   +------+  |  +-----+ CLKOUT  +-------------+
+            | liarra_ladder               |------------->|sensor|  +->| CCO |-------->| liarra_logic|--> acc[75:0]
+            | IREF mirrors, pMOS head,    |   ITAIL      |  +   | IOUT|     | clk_cco |  Gray count, |--> count[15:0]
+            | rhigh taps, tap multiplexer |------------->|divider|---->|     |         |  power, acc  |--> saturated
+            +-----------------------------+              +------+     +-----+         +-------------+--> overrun
+                                                       liarra_core                      clk_sys, tick, rst_n, nsel
+
+The sensor pair, the divider and their mirrors (liarra_core) are drawn common-centroid and simulated from their extracted layout in every chain testbench. The ladder and the ring are schematics. The logic is synthesised onto sg13g2_stdcell and placed and routed by the kit's stock OpenROAD flow.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 V to 1.32 V
+   * - IREF
+     - in
+     - reference current, 100 nA sourced from VDD, flat in temperature
+   * - COARSE1, COARSE0
+     - in
+     - coarse energy setting, taken at each tick (3 is 0.175 eV, 2, 1 and 0 scale ΔV to 6/7, 5/7 and 4/7)
+   * - FINE3 to FINE0
+     - in
+     - fine trim, each code 4% of ΔV above the one below, code 6 nominal
+   * - EN
+     - in
+     - CCO enable, high runs the ring
+   * - CLKOUT
+     - out
+     - CCO output, the logic's clk_cco
+   * - clk_sys
+     - in
+     - logic clock, 32.768 kHz
+   * - tick
+     - in
+     - interval tick, one rising edge every 40 ms (1311 clk_sys cycles)
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released through two flops in each clock domain
+   * - nsel[1:0]
+     - in
+     - power n, taken at each tick: 1 for n = 1, 2 for n = 2, 3 for n = 4 (0 counts as n = 1)
+   * - coarse_out[1:0]
+     - out
+     - the setting held for the running interval, which drives the ladder's COARSE pins
+   * - acc[75:0]
+     - out
+     - dose accumulator, saturating
+   * - count[15:0]
+     - out
+     - the last closed interval's count, saturating at 65535
+   * - saturated, overrun
+     - out
+     - sticky flags: an accumulated count reached 65535, a tick came during a burst
+
+Modes
+-----
+
+COARSE sets the analog energy and nsel the power, so the dose energy is n times the analog energy. The part is trimmed once, at 1.2 V and COARSE = 3, to the fine code whose fitted energy over -40, 0, 27 and 85 °C lies nearest 0.175 eV, and the lower settings keep that code. The measured column gives the analog energy of the trimmed rate at tt (Arrhenius testbench on the schematic, runs of the crossings in the design notes on crossings).
+
+.. list-table::
+   :header-rows: 1
+
+   * - COARSE
+     - Analog energy
+     - Measured at tt
+     - Dose, n = 1
+     - Dose, n = 2
+     - Dose, n = 4
+   * - 3
+     - 0.175 eV
+     - 0.1726 eV
+     - 0.175 eV
+     - 0.350 eV
+     - 0.700 eV
+   * - 2
+     - 0.150 eV
+     - 0.1480 eV
+     - 0.150 eV
+     - 0.300 eV
+     - 0.600 eV
+   * - 1
+     - 0.125 eV
+     - 0.1235 eV
+     - 0.125 eV
+     - 0.250 eV
+     - 0.500 eV
+   * - 0
+     - 0.100 eV
+     - 0.0990 eV
+     - 0.100 eV
+     - 0.200 eV
+     - 0.400 eV
+
+The count is shifted right by 3 - COARSE bits before it is raised, so the accumulator lasts over 1000 days at 27 °C at every setting. A trimmed part at 27 °C counts about 1100 edges in 40 ms at COARSE = 3.
+
+Operation
+---------
+
+The logic samples its free-running 18-bit Gray counter through a two-flop synchroniser at every clk_sys edge. Each synchronised tick closes an interval, whose count is the difference of two samples and covers the CCO edges in (E_prev - 2 T_sys, E - 2 T_sys] for the clk_sys edge E at which count updates. The shifted count is raised to n by a serial shift-and-add multiplier and added to the accumulator 1, 17 or 49 clk_sys cycles after E for n = 1, 2 or 4. A tick during that burst sets overrun and is otherwise ignored, so the next accepted tick closes a longer interval.
+
+Each accepted tick takes nsel and COARSE for the interval that it opens. The interval opened by the first tick after reset, and an interval opened by a tick at which COARSE differs from the held setting, is discarded: its closing tick updates count but sets no flag and adds nothing to the accumulator. The divider's output node needs tens of milliseconds to settle when cold, and this keeps the unsettled interval out of the dose. A change of nsel discards nothing.
+
+Settling after power-up and after a COARSE change
+-------------------------------------------------
+
+The settling testbenches (``make -j2 settling``) run the chain at ss, -40 °C, 1.08 V and fine code 0, the trimmed code of that corner, once from a 10 µs ramp of VDD, IREF and the pins, and once from the settled COARSE = 2 operating point with COARSE stepped to 3 at 1 ms. The time to a rate within 1% of the settled 4.589 kHz was 105.0 ms after power-up and 21.1 ms after the COARSE step (settling_power and settling_coarse of 2026-12-22, signoff sim, schematic ladder and ring with the extracted core). After power-up the ring stalls for about 83 ms while the divider's output node charges from picoamperes.
+
+A COARSE change is therefore covered by the discarded interval. After power-up at -40 °C the discarded interval is not enough by itself: rst_n must stay asserted for at least 70 ms after VDD reaches 1.08 V, so that the first accumulated interval opens after the rate has settled.
+
+.. image:: rate_settling.png
+
+Supply sensitivity
+------------------
+
+The ring swings from rail to rail, so its frequency is close to I/(C·VDD) and the rate falls as the supply rises. The supply testbench (``make supply CORNER=...``) sweeps the trimmed chain at 27 °C from 1.08 V to 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fine code
+     - Slope of ln(rate)
+     - Rate at 1.08 V / rate at 1.2 V
+     - Step at n = 4, same ratio
+   * - tt
+     - 6
+     - -1.108 /V
+     - 1.149
+     - 1.744
+   * - ss
+     - 0
+     - -1.005 /V
+     - 1.118
+     - 1.563
+   * - ff
+     - 13
+     - -1.030 /V
+     - 1.147
+     - 1.728
+
+The figures come from the supply runs of 2026-12-22 (signoff sim, schematic ladder and ring with the extracted core). A static rail is calibrated out with the part's rate. A rail that drifts by 10 mV moves the rate by about 1.1%, and the n = 4 dose by about 4.4%, as if the goods were about 0.6 K warmer.
+
+.. image:: rate_supply.png
+
+Rate and activation energy
+--------------------------
+
+.. image:: rate_arrhenius.png
+
+The plot shows the trimmed rate at -40, 0, 27 and 85 °C at each process corner with its Arrhenius fit, from the Arrhenius testbench of the last whole sign-off run (schematic ladder and ring with the extracted core).
+
+Mismatch
+--------
+
+Shares of the untrimmed rate's sigma at ss, 1.08 V, 27 °C, fine code 6, with the extracted core (mismatch testbench of 2026-12-22):
+
+===========================================  =============
+Group                                        Share of σ/μ
+===========================================  =============
+Ladder current (IREF diodes, sinks, head)    1.30%
+Tail (MTS, MPT, MPO, MT1, MT2)               1.61%
+Sensor pair (MS1, MS2)                       2.18%
+Divider loop (M1 to M4, M2C, M3C)            2.68%
+Output mirror (MP1, MP2)                     1.31%
+Ring input mirror and starving devices       1.89%
+Total, in quadrature                         4.63%
+===========================================  =============
+
+The Monte Carlo of 30 fixed-seed samples at the same corner gives the row rate_sigma in the table of figures below. The derivation is in the design notes on mismatch.
+
+Count noise
+-----------
+
+ngspice has no periodic noise analysis, so the count noise of one interval is an estimate. The noise testbench (``make noise``) holds the ring with EN low, runs ``.noise`` of the core's output current into the ring's input diode from 0.1 Hz to 1 MHz, and averages the density over one interval with the weight sinc²(πfT), T = 40 ms. At tt, 27 °C and fine code 6, I_OUT is 0.486 nA with 1.43e-13 A/√Hz at 1 Hz, and the relative spread of one interval's mean current is 723 ppm, about 0.78 counts of 1080 (noise run of 2026-12-22, signoff sim, schematic ladder and ring with the extracted core). The estimate leaves out the ring's own jitter, the ±1 count of quantisation and flicker noise below 0.1 Hz, and rhigh contributes its thermal noise, which a check deck showed in ``.noise``.
+
+Model
+-----
+
+The real-number SystemVerilog model (``model/liarra_model.sv``) follows the chain's equations:
+
+- ladder: ΔV = ΔV0 · (1 - u·(3 - COARSE)) · s^FINE · (1 + TC1·ΔT + TC2·ΔT²),
+- sensor: I_D1/I_D2 = exp(ΔV/(η U_T)), with η a parabola in temperature,
+- divider: I_OUT = G·I_TAIL·I_D2/I_D1, with G a parabola in temperature and a linear supply term,
+- CCO: f = I/(C·(VDD - V_off)), with ln f a parabola in ln I and a small temperature term.
+
+The ring's phase is kept across changes of temperature, supply and setting. The model testbench fits these parameters at each corner from block runs of the ladder, the extracted core and the ring, each alone, writes them as an include for the model, trims the model with the chain's procedure, runs a stepped temperature history at n = 4 through the real logic in Icarus, and compares the model's rate at 27 °C with the transistor chain at the same code. ``make dose N=4`` runs the history (``benches/model_history.txt``, lines of ``intervals temp_c`` and a final ``end``) and prints the dose and its effective energy.
+
+The model's rate energy is about 3% below the chain's at the same code at tt, so the model trims one to two codes higher than the chain (code 8 against 6 at tt in the model run of 2026-12-22). The frequency comparison uses the model's code.
+
+.. image:: dose_history.png
+
+Figures
+-------
+
+Each row of the specification at each corner, from the last whole sign-off run. Source says whether the figure comes from the model, the schematic or the extracted layout. The rows on the schematic simulate the schematic ladder and ring with the extracted core, which signoff labels as the schematic because not every block is drawn.
+
+.. results: begin
+.. results: end
+
+Layout
+------
+
+.. image:: liarra_core_layout.png
+
+The drawn core, with the sensor pair and the divider loop in common centroid. The core's own configuration holds I_OUT's energy on the extracted layout (row core_ea).
+
+.. image:: liarra_logic_routed.png
+
+The logic after the stock OpenROAD flow, filled with sg13g2_fill cells only.

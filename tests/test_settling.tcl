@@ -1,0 +1,45 @@
+# periods that approach 1 ms as 1 + a*exp(-t/tau), from an event at 5 ms
+proc approaching_edges {start ratio tau count} {
+    set edges [list $start]
+    set time $start
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$time + 1e-3 * (1 + $ratio * exp(-($time - $start) / $tau))}]
+        lappend edges $time
+    }
+    return $edges
+}
+set slow [approaching_edges 5e-3 0.5 20e-3 400]
+set fast [approaching_edges 5e-3 -0.5 20e-3 400]
+
+# 20 ms * ln(0.5 / 0.01) is 78.2 ms, within one period
+check_near "settling of a slow start to 1%" {
+    dict get [::liarra::settling_time $slow 5e-3 0.01] time
+} 78.2e-3 1.2e-3
+check_near "settling of a fast start to 1%" {
+    dict get [::liarra::settling_time $fast 5e-3 0.01] time
+} 78.2e-3 1.2e-3
+check_near "settling to 2% is shorter by tau ln 2" {
+    dict get [::liarra::settling_time $slow 5e-3 0.02] time
+} 64.4e-3 1.2e-3
+check_near "settled period" {dict get [::liarra::settling_time $slow 5e-3 0.01] period} 1e-3 1e-8
+check_near "time counts from the event" {
+    dict get [::liarra::settling_time $slow 25e-3 0.01] time
+} 58.2e-3 1.2e-3
+check_near "a settled train settles at its event" {
+    dict get [::liarra::settling_time [approaching_edges 0 0 1 40] 2e-3 0.01] time
+} 0 1e-12
+
+check_error "a train still moving fails" {::liarra::settling_time [lrange $slow 0 60] 5e-3 0.01} "*not settled*"
+check_error "too few edges fail" {::liarra::settling_time [lrange $slow 0 10] 5e-3 0.01} "*needed*"
+check_error "a garbled edge fails" {::liarra::settling_time [lreplace $slow 3 3 x] 5e-3 0.01} "*not a number*"
+check_error "edges out of order fail" {::liarra::settling_time [lreverse $slow] 5e-3 0.01} "*out of order*"
+check_error "a tolerance of zero fails" {::liarra::settling_time $slow 5e-3 0} "*positive*"
+
+# a rate of exp(-0.8 V) falls 0.8 per volt whichever way the sweep runs
+set supplies {1.08 1.2 1.32}
+set rates [lmap vdd $supplies {expr {3e4 * exp(-0.8 * $vdd)}}]
+check_near "log slope of a known supply coefficient" {::liarra::log_slope $supplies $rates} -0.8 1e-9
+check_near "log slope with the sweep reversed" {::liarra::log_slope [lreverse $supplies] [lreverse $rates]} -0.8 1e-9
+check_error "log slope of a zero rate" {::liarra::log_slope $supplies {1 0 2}} "*positive*"
+check_error "log slope of one supply" {::liarra::log_slope {1.2 1.2} {1 2}} "*one x*"
+check_error "log slope of unequal lists" {::liarra::log_slope $supplies {1 2}} "*against*"

@@ -57,7 +57,7 @@ make typ     # whole circuit at tt, 1.2 V, 27 °C: CCO frequency and accumulator
 make test    # measurement code tests, logic tests in Icarus, design-review block testbenches
 ```
 
-The test command that CI runs is `make check`. It builds every netlist, the logic's simulation views and the drawn core with its extraction from source, runs `make test`, runs `signoff run` whole on `signoff/liarra.toml` and on `signoff/liarra_core.toml`, and prints `signoff/pending`.
+The test command that CI runs is `make -j4 check`. It builds every netlist, the logic's simulation views, the routed logic and the drawn core with its extraction from source, runs `make test`, runs `signoff run` whole on `signoff/liarra.toml` and on `signoff/liarra_core.toml`, and prints `signoff/pending`.
 
 ## Commands
 
@@ -74,9 +74,16 @@ The test command that CI runs is `make check`. It builds every netlist, the logi
 | `make signoff` | `signoff run` on both configurations, then the pending list |
 | `make core` | draws liarra_core, runs the kit's KLayout DRC on it, then `signoff run` on `signoff/liarra_core.toml` |
 | `make core-picture` | redraws `doc/liarra_core_layout.png` from the core's GDS |
-| `make dose`, `make logic` | not built yet; each stops with a message |
+| `make dose N=4 CORNER=tt` | the model's block runs at one corner, then a stepped temperature history (HISTORY, default `benches/model_history.txt`) through the logic; prints the dose and its effective energy |
+| `make logic` | the logic's self-checking testbench around the model and the reset test in Icarus, then the flow's figures |
+| `make routed`, `make flow` | the stock OpenROAD flow on the logic (part of the build, about 3 minutes), and its figures |
+| `make -j2 settling` | rate settling at ss, -40 °C, 1.08 V after power-up and after a COARSE step, outside CI (about 20 minutes each) |
+| `make supply CORNER=tt` | the trimmed rate at 27 °C from 1.08 V to 1.32 V |
+| `make noise` | `.noise` of the core's output current and the count noise of one interval, an estimate |
+| `make plots` | the datasheet's plots from the last whole run and the runs above (installs matplotlib under build/) |
+| `make flow-picture` | redraws `doc/liarra_logic_routed.png` from the flow's GDS |
 
-CORNER is one of tt, ss and ff. CODE is a fine code from 0 to 15. VDD and TEMP must be numbers. A rate point below 0 °C runs 12 ms instead of 1 ms, because the CCO is slow there.
+CORNER is one of tt, ss and ff. CODE is a fine code from 0 to 15. VDD and TEMP must be numbers. N is 1, 2 or 4, and HISTORY names a readable history file. A rate point below 0 °C runs 12 ms instead of 1 ms, because the CCO is slow there.
 
 ## Operation
 
@@ -84,7 +91,7 @@ The bench supplies IREF (100 nA from VDD), clk_sys (32.768 kHz) and the interval
 
 The logic samples its Gray counter through a two-flop synchroniser on every clk_sys edge. Each synchronised tick closes an interval. The count updates on the clk_sys edge E and covers the CCO edges in (E_prev - 2 T_sys, E - 2 T_sys]. It saturates at 65535. The count is shifted right by 3 - COARSE bits, raised to n by a serial shift-and-add multiplier, and added into the saturating 76-bit accumulator, which is updated 1, 17 or 49 cycles after E for n = 1, 2 or 4. A tick during a burst sets overrun and is otherwise ignored.
 
-Each accepted tick takes nsel and COARSE for the interval that it opens, and the closed interval's count is shifted and raised with the values taken at its own opening tick. The logic drives the ladder's COARSE pins from the same register (coarse_out), so the ladder and the shift use one setting for a whole interval. During reset and until the first tick, coarse_out is the COARSE pin itself, so a reset never steps the ladder and the ladder settles before the first interval opens. The CCO's rate takes time to settle after the ladder's setting changes, so the interval that follows a change of COARSE is not a clean measure.
+Each accepted tick takes nsel and COARSE for the interval that it opens, and the closed interval's count is shifted and raised with the values taken at its own opening tick. The logic drives the ladder's COARSE pins from the same register (coarse_out), so the ladder and the shift use one setting for a whole interval. During reset and until the first tick, coarse_out is the COARSE pin itself, so a reset never steps the ladder. The divider's output node takes tens of milliseconds to settle when cold, so the interval opened by the first tick after reset, and one opened at a new COARSE setting, is discarded: its closing tick updates count but adds nothing to the accumulator and sets no flag. After power-up at -40 °C, rst_n must stay asserted for at least 70 ms, as the datasheet (`doc/datasheet.rst`) explains.
 
 A typical trimmed part at 27 °C counts about 1200 edges in 40 ms at COARSE = 3 (the shift keeps lower settings below this), and a part whose trim leaves its rate 8% high counts about 1300. At n = 4 that fast part fills the accumulator after about 12,400 days, and a part running at twice the typical rate after 1050 days. A full accumulator holds its maximum. rst_n clears every register and is released through two flops in each clock domain, so the first two CCO edges after its release are not counted.
 
@@ -107,10 +114,11 @@ A typical trimmed part at 27 °C counts about 1200 edges in 40 ms at COARSE = 3 
 | `xschem/` | leaf cells: liarra_ladder, liarra_sensor, liarra_divider, liarra_cco |
 | `spice/` | liarra_core and liarra_analog, hand-written |
 | `rtl/` | liarra_logic and the wrapper for ngspice's d_cosim |
-| `logic/` | Yosys script onto sg13g2_stdcell, the Verilator build, make rules |
+| `model/` | real-number model of the analog chain and its Icarus testbenches |
+| `logic/` | Yosys script onto sg13g2_stdcell, the Verilator build, the stock flow's configuration, make rules |
 | `layout/` | Magic script of liarra_core, its make rules, the layout picture script |
 | `benches/` | ngspice testbenches and the Tcl command testbenches |
 | `tcl/` | Arrhenius fit, trim search, waveform readers, error figures |
 | `tests/` | tests of the Tcl code, logic tests, block testbench checks |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design-review table, design failures, crossings, mismatch table, drawn core, results script |
+| `doc/` | datasheet and its plots, design-review table, design failures, crossings, mismatch table, drawn core, results script |
