@@ -9,7 +9,9 @@ set code [::liarra::chain::trimmed_code $coarse]
 if {[llength $argv]} {
     set cycles [lindex $argv 0]
 } else {
-    set cycles [::liarra::chain::interval_cycles $env(SIGNOFF_TEMP)]
+    # the trim has measured the rate at 1.2 V at this temperature
+    set cycles [::liarra::chain::interval_cycles $env(SIGNOFF_TEMP) \
+        [::liarra::chain::frequency $env(SIGNOFF_TEMP) 1.2 $code $coarse]]
 }
 puts "interval of $cycles clk_sys cycles"
 

@@ -71,7 +71,7 @@ Pins
 Modes
 -----
 
-COARSE sets the analog energy and nsel the power, so the dose energy is n times the analog energy. The part is trimmed once, at 1.2 V and COARSE = 3, to the fine code whose fitted energy over -40, 0, 27 and 85 °C lies nearest 0.175 eV, and the lower settings keep that code. The measured column gives the analog energy of the trimmed rate at tt (Arrhenius testbench on the schematic, runs of the crossings in the design notes on crossings).
+COARSE sets the analog energy and nsel the power, so the dose energy is n times the analog energy. The part is trimmed once, at 1.2 V and COARSE = 3, to the fine code whose fitted energy over -40, 0, 27 and 85 °C lies nearest 0.175 eV, and the lower settings keep that code. The measured column gives the analog energy of the trimmed rate at tt (Arrhenius testbench among the crossing runs of the design notes on crossings, which simulated an earlier revision of the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,50 @@ The ring swings from rail to rail, so its frequency is close to I/(C·VDD) and t
 The figures come from the supply runs of 2026-12-22 (signoff sim, schematic ladder and ring with the extracted core). A static rail is calibrated out with the part's rate. A rail that drifts by 10 mV moves the rate by about 1.1%, and the n = 4 dose by about 4.4%, as if the goods were about 0.6 K warmer.
 
 .. image:: rate_supply.png
+
+Supply current
+--------------
+
+The idd testbench adds the analog chain's average current on transistors, with the logic's first gate as its load, to the logic's charge over one 40 ms interval at n = 4. The logic's charges come from a transient of each of its 41 standard-cell types on transistors at the row's corner and the toggles of the routed netlist, with its clock tree and fillers, in Icarus. Terms from the idd runs of 2026-12-22 (signoff sim, schematic ladder and ring with the extracted core, routed logic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt, 27 °C
+     - tt, 85 °C
+     - ff, 85 °C
+   * - analog chain (µA)
+     - 0.237
+     - 0.286
+     - 0.388
+   * - logic leakage (µA)
+     - 0.372
+     - 2.871
+     - 19.416
+   * - logic charge per idle clk_sys cycle (fC)
+     - 9429
+     - 9665
+     - 12101
+   * - logic charge per CCO period (fC)
+     - 690
+     - 694
+     - 856
+   * - logic charge per burst cycle (fC)
+     - 11363
+     - 12239
+     - 13273
+   * - total (µA)
+     - 0.939
+     - 3.535
+     - 20.325
+
+The hot leakage of the routed logic's 2910 cells misses the 10 µA stretch row at ff, 85 °C. The flip-flops draw 6.80 µA of it, the clock tree's buffers 1.58 µA and the buffers for Liberty's fanout limit 1.48 µA.
+
+Logic implementation
+--------------------
+
+The logic goes through the kit's stock OpenROAD flow (``make routed``) at the slow and fast corners with a 5% derate, at 40% utilisation, with a clock tree of sg13g2_buf_2 and sg13g2_buf_4 and sg13g2_fill cells only, because decap cells leak. The routed block holds 2910 cells and 5080 fillers. clk_sys is constrained at 32.768 kHz and clk_cco at 400 kHz, twice the fastest rate, and the Gray counter's crossing into clk_sys is bounded by one clk_cco period. The route's violations and the slack at both corners are rows flow_route, flow_setup and flow_hold in the table of figures.
 
 Rate and activation energy
 --------------------------

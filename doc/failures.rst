@@ -202,3 +202,8 @@ Trims repeated by every testbench of a run
 ------------------------------------------
 
 Every chain testbench of one corner trims the part with the same rate decks, and testbenches start together, so the memo of chain frequencies rarely held a deck when the next testbench needed it. Decks of one corner at two temperatures never matched at all, because the sign-off header's title names the temperature, so the chain now leaves the header's comment lines out. The first to need a deck now claims it with a lock file beside its memo, and the others wait for the memo, polling once a second for at most 7200 polls. A lock whose process has gone is taken over. In a test of two supply runs started together at tt, 50 °C, the second took all eight trim decks and the five supply decks from the memo.
+
+CI over its 30 minutes with the model, logic and flow
+-----------------------------------------------------
+
+The first CI run with the model, the logic testbench, the flow and the routed idd passed both configurations but took 42.2 minutes of wall time in a clean clone: 3.5 minutes of build, which now holds the flow, 24.5 minutes of rows and 13 minutes of faults. The fault of the ring's small input diode reruns the 30 mismatch samples of rate_sigma at two workers, and the trim at ff ran its rate decks one after the other for 9.5 minutes before the whole circuit could start at 85 °C. The trim now runs the four temperatures of each fit at once, the interval that the logic discards in the chain testbenches is 6 clk_sys cycles instead of 16, and the diode fault runs with ``--release`` only. A fault of a fine ladder segment drawn ten times too long, which misses model_agreement at tt by 26.2% (model testbench, signoff sim on a copy, schematic ladder and ring with the extracted core), takes its place in CI.

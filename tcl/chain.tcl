@@ -290,11 +290,26 @@ proc ::liarra::chain::memo_write {memo frequency again} {
 
 proc ::liarra::chain::energy {vdd code {coarse 3}} {
     variable temps
+    prefetch $temps $vdd $code $coarse
     set rates {}
     foreach temp $temps {
         lappend rates [frequency $temp $vdd $code $coarse]
     }
     ::liarra::arrhenius_fit $temps $rates
+}
+
+# The rate decks of one fit run at once, each in a process of its own that
+# claims its deck and leaves a memo, which frequency then reads. A deck
+# already in the memo or claimed starts no process.
+proc ::liarra::chain::prefetch {temps vdd code coarse} {
+    variable root
+    variable frequencies
+    set log [file join $::env(SIGNOFF_DIR) prefetch.log]
+    foreach temp [lrange $temps 1 end] {
+        if {![dict exists $frequencies [list $temp $vdd $code $coarse]]} {
+            exec tclsh [file join $root tcl prefetch.tcl] $temp $vdd $code $coarse >>& $log &
+        }
+    }
 }
 
 # the trimmed code for a command testbench, with its line in the log
@@ -315,16 +330,23 @@ proc ::liarra::chain::trim {{coarse 3}} {
 # d_cosim, over one interval for each power in the list
 namespace eval ::liarra::chain {
     variable sys_period [expr {1.0 / 32768}]
-    variable discarded_cycles 16
+    variable discarded_cycles 6
 }
 
 # the product's 40 ms interval below 0 C, where the count row is judged, and
-# about 200 counts above, which keeps a warm run within its time limit
-proc ::liarra::chain::interval_cycles {temp} {
+# about 200 counts above, which keeps a warm run within its time limit; a
+# rate measured by the trim sizes it better than the design's expectation
+proc ::liarra::chain::interval_cycles {temp {rate {}}} {
     if {$temp < 0} {
         return 1311
     }
-    expr {int(ceil(200.0 / [expected_hz $temp] / $::liarra::chain::sys_period))}
+    if {$rate eq ""} {
+        set rate [expected_hz $temp]
+    }
+    if {![string is double -strict $rate] || $rate <= 0} {
+        error "interval cycles: rate '$rate' is not positive"
+    }
+    expr {int(ceil(200.0 / $rate / $::liarra::chain::sys_period))}
 }
 
 proc ::liarra::chain::change {changes_name time args} {

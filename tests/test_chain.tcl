@@ -11,6 +11,9 @@ check_error "a deck with no largest step" {::liarra::chain::quarter_step "tran 1
 check "the product's interval when cold" {::liarra::chain::interval_cycles -40} 1311
 check "about 200 counts at 27 C" {::liarra::chain::interval_cycles 27} 219
 check "about 200 counts at 85 C" {::liarra::chain::interval_cycles 85} 74
+check "about 200 counts at a measured 144 kHz" {::liarra::chain::interval_cycles 85 144e3} 46
+check "the product's interval when cold whatever the rate" {::liarra::chain::interval_cycles -40 144e3} 1311
+check_error "a rate of zero sizes no interval" {::liarra::chain::interval_cycles 27 0} "*not positive*"
 
 set changes {}
 ::liarra::chain::change changes 0 clk_sys 0 rst_n 0 tick 0 nsel1 0 nsel0 0 coarse1 1 coarse0 0
