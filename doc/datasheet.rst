@@ -255,6 +255,229 @@ Figures
 Each row of the specification at each corner, from the last whole sign-off run. Source says whether the figure comes from the model, the schematic or the extracted layout. The rows on the schematic simulate the schematic ladder and ring with the extracted core, which signoff labels as the schematic because not every block is drawn.
 
 .. results: begin
+
+Figures of the signoff run of 2026-12-22 22:08 UTC on commit 594e2ea (signoff 1.6c, verdict PASS), written by doc/results.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Value
+     - Unit
+     - Where
+     - Source
+   * - ea
+     - at least 0.154, at most 0.196
+     - 0.17431
+     - eV
+     - ff
+     - schematic
+   * - ea
+     - at least 0.154, at most 0.196
+     - 0.17474
+     - eV
+     - ss
+     - schematic
+   * - ea
+     - at least 0.154, at most 0.196
+     - 0.17248
+     - eV
+     - tt
+     - schematic
+   * - ea_departure
+     - at most 8
+     - 1.455
+     - %
+     - ff
+     - schematic
+   * - ea_departure
+     - at most 8
+     - 2.499
+     - %
+     - ss
+     - schematic
+   * - ea_departure
+     - at most 8
+     - 1.97
+     - %
+     - tt
+     - schematic
+   * - rate_sigma
+     - at most 0.12
+     - 0.049443
+     - 
+     - ss temp=27, sigma/mean of 30 samples
+     - schematic
+   * - rate_sigma_stretch
+     - at most 0.06
+     - 0.049443
+     - 
+     - ss temp=27, sigma/mean of 30 samples
+     - schematic
+   * - rate_oscillating
+     - at least 1
+     - 30 samples, 1 to 1
+     - 
+     - ss temp=27
+     - schematic
+   * - startup
+     - at most 2
+     - 1.3581
+     - periods
+     - ss
+     - schematic
+   * - idd
+     - at most 6
+     - 0.939
+     - uA
+     - tt
+     - schematic
+   * - idd_hot
+     - at most 10
+     - 20.325
+     - uA
+     - ff temp=85
+     - schematic
+   * - idd_hot
+     - at most 10
+     - 3.5346
+     - uA
+     - tt temp=85
+     - schematic
+   * - function
+     - at most 0
+     - 0
+     - counts
+     - ff
+     - schematic
+   * - function
+     - at most 0
+     - 0
+     - counts
+     - ss
+     - schematic
+   * - function
+     - at most 0
+     - 0
+     - counts
+     - tt
+     - schematic
+   * - function_count
+     - at most 1
+     - 0
+     - counts
+     - ff
+     - schematic
+   * - function_count
+     - at most 1
+     - 0
+     - counts
+     - ss
+     - schematic
+   * - function_count
+     - at most 1
+     - 0
+     - counts
+     - tt
+     - schematic
+   * - interval_counts
+     - at least 100
+     - 178
+     - counts
+     - ff temp=-40
+     - schematic
+   * - interval_counts
+     - at least 100
+     - 210
+     - counts
+     - ss temp=-40
+     - schematic
+   * - interval_counts
+     - at least 100
+     - 192
+     - counts
+     - tt temp=-40
+     - schematic
+   * - function_modes
+     - at most 0
+     - 0
+     - counts
+     - tt
+     - schematic
+   * - function_modes_count
+     - at most 1
+     - 0
+     - counts
+     - tt
+     - schematic
+   * - dose_ea
+     - at least 0.595, at most 0.805
+     - 0.68874
+     - eV
+     - ff temp=27
+     - model
+   * - dose_ea
+     - at least 0.595, at most 0.805
+     - 0.69802
+     - eV
+     - ss temp=27
+     - model
+   * - dose_ea
+     - at least 0.595, at most 0.805
+     - 0.71106
+     - eV
+     - tt temp=27
+     - model
+   * - model_agreement
+     - at most 5
+     - 1.612
+     - %
+     - ff temp=27
+     - model and schematic
+   * - model_agreement
+     - at most 5
+     - 0.334
+     - %
+     - ss temp=27
+     - model and schematic
+   * - model_agreement
+     - at most 5
+     - 2.09
+     - %
+     - tt temp=27
+     - model and schematic
+   * - logic_bench
+     - at most 0
+     - 0
+     - failures
+     - tt
+     - RTL with the model
+   * - logic_reset
+     - at most 0
+     - 0
+     - outputs
+     - tt
+     - RTL
+   * - flow_route
+     - at most 0
+     - 0
+     - violations
+     - tt
+     - routed logic
+   * - flow_setup
+     - at least 0
+     - 17.958
+     - ns
+     - tt
+     - routed logic
+   * - flow_hold
+     - at least 0
+     - 0.118
+     - ns
+     - tt
+     - routed logic
+
 .. results: end
 
 Layout

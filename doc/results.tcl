@@ -32,9 +32,25 @@ set sources [dict create]
 set places [dict create]
 foreach line [lrange [split [string trim [slurp $run/spec/values.csv]] "\n"] 1 end] {
     lassign [csv_fields $line] row where value unit netlist
-    dict set sources $row [dict get {schematic schematic extracted "extracted layout" model model} $netlist]
+    dict set sources $row [dict get {schematic schematic extracted "extracted layout" model model configured RTL} $netlist]
     regsub { sample [0-9]+$} $where "" where
     dict lappend places $row $where $value
+}
+
+# signoff names the netlists that a testbench simulated, so the rows whose
+# figure comes from the model, the logic's RTL or the routed logic say so
+foreach {row source} {
+    dose_ea model
+    model_agreement "model and schematic"
+    logic_bench "RTL with the model"
+    logic_reset RTL
+    flow_route "routed logic"
+    flow_setup "routed logic"
+    flow_hold "routed logic"
+} {
+    if {[dict exists $sources $row]} {
+        dict set sources $row $source
+    }
 }
 
 set rows {}

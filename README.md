@@ -18,7 +18,7 @@ Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents i
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff run of 2026-12-22 18:00 UTC on commit aece4c0 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
+Figures of the signoff run of 2026-12-22 22:08 UTC on commit 594e2ea (signoff 1.6c, verdict PASS), written by doc/results.tcl.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -28,29 +28,31 @@ Figures of the signoff run of 2026-12-22 18:00 UTC on commit aece4c0 (signoff 1.
 | rate_sigma_stretch | at most 0.06 | 0.049443 |  | ss temp=27, sigma/mean of 30 samples | schematic | met on the schematic (stretch) |
 | rate_oscillating | at least 1 | 1 |  | ss temp=27 sample 1 | schematic | met on the schematic |
 | startup | at most 2 | 1.3581 | periods | ss | schematic | met on the schematic |
-| idd | at most 6 | 0.7419 | uA | tt | schematic | met on the schematic |
-| idd_hot | at most 10 | 14.912 | uA | ff temp=85 | schematic | missed on the schematic (stretch) |
+| idd | at most 6 | 0.939 | uA | tt | schematic | met on the schematic |
+| idd_hot | at most 10 | 20.325 | uA | ff temp=85 | schematic | missed on the schematic (stretch) |
 | function | at most 0 | 0 | counts | tt | schematic | met on the schematic |
 | function_count | at most 1 | 0 | counts | tt | schematic | met on the schematic |
-| interval_counts | at least 100 | 179 | counts | ff temp=-40 | schematic | met on the schematic |
+| interval_counts | at least 100 | 178 | counts | ff temp=-40 | schematic | met on the schematic |
 | function_modes | at most 0 | 0 | counts | tt | schematic | met on the schematic |
 | function_modes_count | at most 1 | 0 | counts | tt | schematic | met on the schematic |
-| dose_ea | at least 0.595, at most 0.805 |  | eV |  | none | not measured |
-| model_agreement | at most 5 |  | % |  | none | not measured |
-| logic_bench | at most 0 |  | failures |  | none | not measured |
-| logic_reset | at most 0 |  | outputs |  | none | not measured |
-| flow_route | at most 0 |  | violations |  | none | not measured |
-| flow_setup | at least 0 |  | ns |  | none | not measured |
-| flow_hold | at least 0 |  | ns |  | none | not measured |
+| dose_ea | at least 0.595, at most 0.805 | 0.68874 | eV | ff temp=27 | model | met on the schematic |
+| model_agreement | at most 5 | 2.09 | % | tt temp=27 | model and schematic | met on the schematic |
+| logic_bench | at most 0 | 0 | failures | tt | RTL with the model | met |
+| logic_reset | at most 0 | 0 | outputs | tt | RTL | met |
+| flow_route | at most 0 | 0 | violations | tt | routed logic | met |
+| flow_setup | at least 0 | 17.958 | ns | tt | routed logic | met |
+| flow_hold | at least 0 | 0.118 | ns | tt | routed logic | met |
 <!-- results: end -->
 
-That run is CI's run in a clean clone, which took 25.4 minutes of wall time on 8 cores. Its rows simulate the schematic ladder and ring with the extracted core, which signoff labels as the schematic because not every block is drawn. No chain transient in it was repeated (repeated_runs = 0 in every whole, modes and Arrhenius run). The core's own configuration, `signoff/liarra_core.toml`, passed DRC, LVS and core_ea on the extracted layout in the same run, with 0.1784, 0.1704 and 0.1772 eV at tt, ss and ff (SIGNOFF PASS). The supply current takes the logic's charge from a transient of each standard-cell type on transistors at the row's corner and the toggles of one 40 ms interval of the gate-level netlist, and at tt, 27 °C it agrees within 4% with the whole netlist's windows on transistors (0.742 against 0.717 µA, `make idd-transistors`). At ff, 85 °C the logic's leakage alone is 14.2 µA, so the stretch row idd_hot is missed there and listed in `signoff/pending`, with the parts not built yet.
+That run is CI's run in a clean clone of 594e2ea, which took 29.5 minutes of wall time on 8 cores: 3.5 minutes of build with the stock flow, 22.1 minutes of rows and 3.4 minutes of faults. Both configurations ended SIGNOFF PASS. The chain rows simulate the schematic ladder and ring with the extracted core, which signoff labels as the schematic because not every block is drawn. No chain transient in it was repeated (repeated_runs = 0 in all 13 command runs that print it). The core's own configuration, `signoff/liarra_core.toml`, passed DRC, LVS and core_ea on the extracted layout in the same run.
+
+The model rows come from the real-number model, whose parameters the model testbench fits from block runs of the ladder, the extracted core and the ring at each corner. Its trim picked codes 8, 1 and 14 at tt, ss and ff, where the chain picks 6, 0 and 13, so the model's energy runs about 3% low at a given code (see `doc/failures.rst`). The logic rows come from the RTL in Icarus with the model, and the flow rows from the stock OpenROAD flow's own slow and fast corners with a 5% derate. The supply current now simulates the routed logic, 2910 cells with its clock tree and 5080 fillers, and at ff, 85 °C its leakage of 19.4 µA misses the stretch row idd_hot, which stays in `signoff/pending`. Four planted faults were caught in the same run: an unreset Gray counter (logic testbench), coarse selects swapped in the ladder (dose_ea), a fine ladder segment ten times too long (model_agreement) and a dummy on a signal net of the core (LVS). In that run the ladder faults gave dose_ea down to 0.423 eV and model_agreement up to 32.1%, each at ff. A fifth, the ring's input diode drawn at 1/178 of its area, runs with `--release` only, because its 30 samples took 13 minutes in the earlier CI run of 4abeece, where it was caught. It gave rate_sigma = 21.3% against 12% (signoff sim of the rate testbench on a patched copy). The datasheet (`doc/datasheet.rst`) holds every row at every corner, the settling, supply, noise and mismatch figures, and the plots.
 
 The product's 40 ms interval (1311 clk_sys cycles) at 27 °C and 85 °C runs outside CI with `make interval`. In the runs of 2026-12-22 at tt, 1.2 V and fine code 6, the logic counted 1106 CCO edges at 27.64 kHz at 27 °C in 48 minutes, and 3273 edges at 81.81 kHz at 85 °C in 129 minutes, each with count_error and word_error of 0 and no repeated run (signoff sim, schematic ladder and ring with the extracted core).
 
 ## Set-up
 
-The tools are the ones on the chip design machine: ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, Magic, KLayout (with its Python module under `$PYTHON_EXE`), netgen and Tcl, with the IHP SG13G2 kit under `$PDK_ROOT`. The project also needs the sign-off command `signoff`, which judges every figure against the locked limits in `signoff/liarra.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off.
+The tools are the ones on the chip design machine: ngspice 45, xschem, Verilator, Icarus Verilog 13, Yosys, OpenROAD with the stock OpenROAD flow under `$FLOW_HOME` (platform ihp-sg13g2), Magic, KLayout (with its Python module under `$PYTHON_EXE`), netgen and Tcl, with the IHP SG13G2 kit under `$PDK_ROOT`. `make plots` alone installs a package, matplotlib, into a private environment under `build/`. The project also needs the sign-off command `signoff`, which judges every figure against the locked limits in `signoff/liarra.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 ```
 make typ     # whole circuit at tt, 1.2 V, 27 °C: CCO frequency and accumulator word after one interval
