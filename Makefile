@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 CORNER ?= tt
 
-.PHONY: all build netlists typ interval idd idd-transistors rate arrhenius mc test unit review signoff check core dose logic settling settling-power settling-coarse supply noise plots
+.PHONY: all build netlists typ interval idd idd-transistors rate arrhenius mc test unit review signoff check core dose logic dose-arguments settling settling-power settling-coarse supply noise plots
 
 all: build
 
@@ -67,7 +67,11 @@ mc: netlists
 # a stepped temperature history on the model, whose parameters come from
 # this corner's block runs. signoff's exit code judges the rows at n = 4, so
 # the dose is taken as made when the testbench printed its energy
-dose: netlists
+# the arguments are checked before the build, which holds the flow
+dose: dose-arguments build
+	@tclsh tcl/arguments.tcl CORNER=$(CORNER) N=$(or $(N),4) HISTORY=$(or $(HISTORY),benches/model_history.txt)
+
+dose-arguments:
 	@tclsh tcl/arguments.tcl CORNER=$(CORNER) N=$(or $(N),4) HISTORY=$(or $(HISTORY),benches/model_history.txt)
 	-LIARRA_HISTORY=$(or $(HISTORY),benches/model_history.txt) $(SIM) model --corner $(CORNER) --at n=$(or $(N),4) > build/dose.txt
 	@grep -q '^dose_ea_ev = ' build/signoff/liarra.sim.model/spec/model/*/command.log || \
