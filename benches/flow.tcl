@@ -1,103 +1,16 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl liarra.tcl]
 
-# Violations left by detailed routing and by the antenna check after it. The
-# router's last count must agree with its DRC report, which lists each
-# violation in three lines.
-proc ::liarra::flow_route_violations {route_log drc_report} {
-    set text [read_text $route_log "route log"]
-    if {![regexp -line {^\[INFO DRT-0198\] Complete detail routing\.$} $text]} {
-        error "route log $route_log: detailed routing did not finish"
-    }
+set work [file join $root build flow]
+set base ihp-sg13g2/liarra_logic/base
+set route [::liarra::flow_route_violations \
+    [file join $work logs $base 5_2_route.log] [file join $work reports $base 5_route_drc.rpt]]
+set slack [::liarra::flow_slack [file join $work liarra_logic_timing.rpt]]
 
-    set routed ""
-    set antenna ""
-    foreach line [split $text \n] {
-        if {[string match {\[INFO DRT-0199\]*} $line]} {
-            if {![regexp {^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$} $line -> routed]} {
-                error "route log $route_log: unreadable line '$line'"
-            }
-        } elseif {[string match {\[INFO ANT-0002\]*} $line]} {
-            if {![regexp {^\[INFO ANT-0002\] Found (\d+) net violations\.$} $line -> antenna]} {
-                error "route log $route_log: unreadable line '$line'"
-            }
-        }
-    }
-    if {$routed eq ""} {
-        error "route log $route_log: no count of routing violations"
-    }
-    if {$antenna eq ""} {
-        error "route log $route_log: no antenna check"
-    }
-
-    set listed 0
-    foreach line [split [read_text $drc_report "DRC report"] \n] {
-        if {[regexp {^violation type: \S} $line]} {
-            incr listed
-        } elseif {![regexp {^\s*$|^\s+srcs:|^\s+bbox = .* on Layer \S+$} $line]} {
-            error "DRC report $drc_report: unreadable line '$line'"
-        }
-    }
-    if {$listed != $routed} {
-        error "DRC report $drc_report lists $listed violations where the route log counts $routed"
-    }
-    dict create drc $routed antenna $antenna route_violations [expr {$routed + $antenna}]
+foreach name {drc antenna route_violations} {
+    puts [format "%s = %d" [string map {drc drc_violations antenna antenna_violations} $name] \
+        [dict get $route $name]]
 }
-
-# worst setup and hold slack at each corner, and the worst of both corners
-proc ::liarra::flow_slack {report {corners {slow fast}}} {
-    set text [read_text $report "timing report"]
-    set corner ""
-    set slack [dict create]
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[regexp {^corner (\S+)$} $line -> corner]} {
-            if {[dict exists $slack $corner]} {
-                error "timing report $report: corner $corner appears twice"
-            }
-            dict set slack $corner [dict create]
-        } elseif {[regexp {^worst slack (max|min) (\S+)$} $line -> side value] && $corner ne ""} {
-            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                error "timing report $report: slack '$value' is not a number"
-            }
-            dict set slack $corner [expr {$side eq "max" ? "setup" : "hold"}] [expr {double($value)}]
-        } else {
-            error "timing report $report: unreadable line '$line'"
-        }
-    }
-
-    set figures [dict create]
-    foreach check {setup hold} {
-        set worst ""
-        foreach corner $corners {
-            if {![dict exists $slack $corner $check]} {
-                error "timing report $report: no $check slack at corner $corner"
-            }
-            set value [dict get $slack $corner $check]
-            dict set figures ${check}_slack_${corner}_ns $value
-            if {$worst eq "" || $value < $worst} {
-                set worst $value
-            }
-        }
-        dict set figures ${check}_slack_ns $worst
-    }
-    return $figures
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set work [file join $root build flow]
-    set base ihp-sg13g2/liarra_logic/base
-    set route [::liarra::flow_route_violations \
-        [file join $work logs $base 5_2_route.log] [file join $work reports $base 5_route_drc.rpt]]
-    set slack [::liarra::flow_slack [file join $work liarra_logic_timing.rpt]]
-
-    foreach name {drc antenna route_violations} {
-        puts [format "%s = %d" [string map {drc drc_violations antenna antenna_violations} $name] \
-            [dict get $route $name]]
-    }
-    foreach {name value} $slack {
-        puts [format "%s = %.4f" $name $value]
-    }
+foreach {name value} $slack {
+    puts [format "%s = %.4f" $name $value]
 }

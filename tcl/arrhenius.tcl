@@ -2,6 +2,27 @@ namespace eval ::liarra {
     variable boltzmann_ev 8.617333262e-5
 }
 
+# least-squares line through points; returns slope and intercept
+proc ::liarra::line_fit {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "line fit: [llength $xs] abscissae against [llength $ys] ordinates"
+    }
+    set count [llength $xs]
+    set mean_x [expr {[::tcl::mathop::+ {*}$xs] / double($count)}]
+    set mean_y [expr {[::tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0} {
+        error "line fit: every point at one abscissa"
+    }
+    set slope [expr {$sxy / $sxx}]
+    list $slope [expr {$mean_y - $slope * $mean_x}]
+}
+
 # fit ln(rate) = a - ea/(k*T) over temperatures in degrees C
 proc ::liarra::arrhenius_fit {temps_c rates} {
     variable boltzmann_ev
@@ -27,20 +48,10 @@ proc ::liarra::arrhenius_fit {temps_c rates} {
         lappend ys [expr {log($rate)}]
     }
 
-    set count [llength $xs]
-    set mean_x [expr {[::tcl::mathop::+ {*}$xs] / $count}]
-    set mean_y [expr {[::tcl::mathop::+ {*}$ys] / $count}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    if {$sxx == 0} {
+    if {[llength [lsort -real -unique $temps_c]] < 2} {
         error "arrhenius fit: all points at one temperature"
     }
-    set slope [expr {$sxy / $sxx}]
-    set intercept [expr {$mean_y - $slope * $mean_x}]
+    lassign [::liarra::line_fit $xs $ys] slope intercept
 
     # largest departure of a measured rate from the fitted line
     set departures {}
@@ -55,4 +66,22 @@ proc ::liarra::arrhenius_fit {temps_c rates} {
 proc ::liarra::arrhenius_rate {fit temp_c} {
     variable boltzmann_ev
     expr {[dict get $fit prefactor] * exp(-[dict get $fit ea_ev] / ($boltzmann_ev * ($temp_c + 273.15)))}
+}
+
+# slope of ln(y) against x, such as a rate's supply coefficient
+proc ::liarra::log_slope {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "log slope: [llength $xs] points against [llength $ys], two or more needed"
+    }
+    set logs {}
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y] || $y <= 0} {
+            error "log slope: ($x, $y) is not a point with a positive value"
+        }
+        lappend logs [expr {log($y)}]
+    }
+    if {[llength [lsort -real -unique $xs]] < 2} {
+        error "log slope: every point at one x"
+    }
+    lindex [::liarra::line_fit $xs $logs] 0
 }

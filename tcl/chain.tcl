@@ -312,6 +312,14 @@ proc ::liarra::chain::prefetch {temps vdd code coarse} {
     }
 }
 
+# the code given to signoff with --at code=N, or else the trimmed one
+proc ::liarra::chain::part_code {coarse} {
+    if {[info exists ::env(SIGNOFF_CODE)]} {
+        return [expr {int($::env(SIGNOFF_CODE))}]
+    }
+    trimmed_code $coarse
+}
+
 # the trimmed code for a command testbench, with its line in the log
 proc ::liarra::chain::trimmed_code {coarse} {
     set code [dict get [trim $coarse] code]

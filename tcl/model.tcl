@@ -12,27 +12,6 @@ namespace eval ::liarra::model {
     }
 }
 
-# least squares line through points; returns slope and intercept
-proc ::liarra::model::line_fit {xs ys} {
-    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
-        error "line fit: [llength $xs] abscissae against [llength $ys] ordinates"
-    }
-    set count [llength $xs]
-    set mean_x [expr {[::tcl::mathop::+ {*}$xs] / double($count)}]
-    set mean_y [expr {[::tcl::mathop::+ {*}$ys] / double($count)}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    if {$sxx == 0} {
-        error "line fit: every point at one abscissa"
-    }
-    set slope [expr {$sxy / $sxx}]
-    list $slope [expr {$mean_y - $slope * $mean_x}]
-}
-
 # y = a x + b x^2 through the origin, by least squares
 proc ::liarra::model::quadratic_fit {xs ys} {
     set s11 0.0
@@ -131,7 +110,7 @@ proc ::liarra::model::ladder_fit {rows} {
         lappend codes $code
         lappend logs [expr {log([lindex $row 3])}]
     }
-    lassign [line_fit $codes $logs] slope intercept
+    lassign [::liarra::line_fit $codes $logs] slope intercept
     set fit [dict create LADDER_DV0_V [expr {exp($intercept)}] LADDER_FINE_STEP [expr {exp($slope)}]]
 
     # ladder current of each coarse setting, a fraction of the top one a step
@@ -199,7 +178,7 @@ proc ::liarra::model::core_fit {rows} {
         if {[llength $xs] < 2} {
             error "core fit: one code at $temp C, two or more needed"
         }
-        lassign [line_fit $xs $ys] slope intercept
+        lassign [::liarra::line_fit $xs $ys] slope intercept
         if {$slope >= 0} {
             error "core fit: the output current rises with delta V at $temp C"
         }

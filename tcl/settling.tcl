@@ -45,30 +45,3 @@ proc ::liarra::settling_time {edges event tolerance {settled_periods 10}} {
     }
     dict create time [expr {$settled_at - $event}] period $settled
 }
-
-# least-squares slope of ln(y) against x
-proc ::liarra::log_slope {xs ys} {
-    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
-        error "log slope: [llength $xs] points against [llength $ys], two or more needed"
-    }
-    set logs {}
-    foreach x $xs y $ys {
-        if {![string is double -strict $x] || ![string is double -strict $y] || $y <= 0} {
-            error "log slope: ($x, $y) is not a point with a positive value"
-        }
-        lappend logs [expr {log($y)}]
-    }
-    set count [llength $xs]
-    set mean_x [expr {[::tcl::mathop::+ {*}$xs] / double($count)}]
-    set mean_y [expr {[::tcl::mathop::+ {*}$logs] / double($count)}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $logs {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    if {$sxx == 0} {
-        error "log slope: every point at one x"
-    }
-    expr {$sxy / $sxx}
-}

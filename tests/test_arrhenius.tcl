@@ -65,3 +65,16 @@ check_error "fit refuses unequal lists" {::liarra::arrhenius_fit {0 27 85} {1 2}
 check_error "fit refuses a zero rate" {::liarra::arrhenius_fit {-40 27 85} {0 2 3}} "*not positive*"
 check_error "fit refuses text" {::liarra::arrhenius_fit {-40 27 85} {1 x 3}} "*not a number*"
 check_error "fit refuses one temperature" {::liarra::arrhenius_fit {27 27 27} {1 2 3}} "*one temperature*"
+
+# the line fit under every fit
+check_near "line slope" {lindex [::liarra::line_fit {1 2 3} {5 7 9}] 0} 2.0 1e-12
+check_near "line intercept" {lindex [::liarra::line_fit {1 2 3} {5 7 9}] 1} 3.0 1e-12
+
+# a rate of exp(-0.8 V) falls 0.8 per volt whichever way the sweep runs
+set supplies {1.08 1.2 1.32}
+set rates [lmap vdd $supplies {expr {3e4 * exp(-0.8 * $vdd)}}]
+check_near "log slope of a known supply coefficient" {::liarra::log_slope $supplies $rates} -0.8 1e-9
+check_near "log slope with the sweep reversed" {::liarra::log_slope [lreverse $supplies] [lreverse $rates]} -0.8 1e-9
+check_error "log slope of a zero rate" {::liarra::log_slope $supplies {1 0 2}} "*positive*"
+check_error "log slope of one supply" {::liarra::log_slope {1.2 1.2} {1 2}} "*one x*"
+check_error "log slope of unequal lists" {::liarra::log_slope $supplies {1 2}} "*against*"

@@ -1,5 +1,3 @@
-source [file join $root benches flow.tcl]
-
 proc route {log drc} {
     global cases
     ::liarra::flow_route_violations [file join $cases $log] [file join $cases $drc]

@@ -1,6 +1,4 @@
 # fits of known lines and parabolas
-check_near "line slope" {lindex [::liarra::model::line_fit {1 2 3} {5 7 9}] 0} 2.0 1e-12
-check_near "line intercept" {lindex [::liarra::model::line_fit {1 2 3} {5 7 9}] 1} 3.0 1e-12
 check "parabola" {
     lmap value [::liarra::model::parabola_fit {-2 0 1 3} {9 1 0 4}] {format %.9f $value}
 } {1.000000000 -2.000000000 1.000000000}

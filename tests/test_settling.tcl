@@ -34,12 +34,3 @@ check_error "too few edges fail" {::liarra::settling_time [lrange $slow 0 10] 5e
 check_error "a garbled edge fails" {::liarra::settling_time [lreplace $slow 3 3 x] 5e-3 0.01} "*not a number*"
 check_error "edges out of order fail" {::liarra::settling_time [lreverse $slow] 5e-3 0.01} "*out of order*"
 check_error "a tolerance of zero fails" {::liarra::settling_time $slow 5e-3 0} "*positive*"
-
-# a rate of exp(-0.8 V) falls 0.8 per volt whichever way the sweep runs
-set supplies {1.08 1.2 1.32}
-set rates [lmap vdd $supplies {expr {3e4 * exp(-0.8 * $vdd)}}]
-check_near "log slope of a known supply coefficient" {::liarra::log_slope $supplies $rates} -0.8 1e-9
-check_near "log slope with the sweep reversed" {::liarra::log_slope [lreverse $supplies] [lreverse $rates]} -0.8 1e-9
-check_error "log slope of a zero rate" {::liarra::log_slope $supplies {1 0 2}} "*positive*"
-check_error "log slope of one supply" {::liarra::log_slope {1.2 1.2} {1 2}} "*one x*"
-check_error "log slope of unequal lists" {::liarra::log_slope $supplies {1 2}} "*against*"
