@@ -256,7 +256,7 @@ Each row of the specification at each corner, from the last whole sign-off run. 
 
 .. results: begin
 
-Figures of the signoff run of 2026-12-22 22:08 UTC on commit 594e2ea (signoff 1.6c, verdict PASS), written by doc/results.tcl.
+Figures of the signoff run of 2026-12-22 22:44 UTC on commit 85a9083 (signoff 1.6c, verdict PASS), written by doc/results.tcl.
 
 .. list-table::
    :header-rows: 1

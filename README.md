@@ -18,7 +18,7 @@ Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents i
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff run of 2026-12-22 22:08 UTC on commit 594e2ea (signoff 1.6c, verdict PASS), written by doc/results.tcl.
+Figures of the signoff run of 2026-12-22 22:44 UTC on commit 85a9083 (signoff 1.6c, verdict PASS), written by doc/results.tcl.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Figures of the signoff run of 2026-12-22 22:08 UTC on commit 594e2ea (signoff 1.
 | flow_hold | at least 0 | 0.118 | ns | tt | routed logic | met |
 <!-- results: end -->
 
-That run is CI's run in a clean clone of 594e2ea, which took 29.5 minutes of wall time on 8 cores: 3.5 minutes of build with the stock flow, 22.1 minutes of rows and 3.4 minutes of faults. Both configurations ended SIGNOFF PASS. The chain rows simulate the schematic ladder and ring with the extracted core, which signoff labels as the schematic because not every block is drawn. No chain transient in it was repeated (repeated_runs = 0 in all 13 command runs that print it). The core's own configuration, `signoff/liarra_core.toml`, passed DRC, LVS and core_ea on the extracted layout in the same run.
+That run is CI's run in a clean clone of 85a9083, which took 26.7 minutes of wall time on 8 cores, with 19.6 minutes of rows and 3.3 minutes of faults after a build that holds the stock flow (149 s). Both configurations ended SIGNOFF PASS. The chain rows simulate the schematic ladder and ring with the extracted core, which signoff labels as the schematic because not every block is drawn. No chain transient in it was repeated (repeated_runs = 0 in all 13 command runs that print it). The core's own configuration, `signoff/liarra_core.toml`, passed DRC, LVS and core_ea on the extracted layout in the same run.
 
 The model rows come from the real-number model, whose parameters the model testbench fits from block runs of the ladder, the extracted core and the ring at each corner. Its trim picked codes 8, 1 and 14 at tt, ss and ff, where the chain picks 6, 0 and 13, so the model's energy runs about 3% low at a given code (see `doc/failures.rst`). The logic rows come from the RTL in Icarus with the model, and the flow rows from the stock OpenROAD flow's own slow and fast corners with a 5% derate. The supply current now simulates the routed logic, 2910 cells with its clock tree and 5080 fillers, and at ff, 85 °C its leakage of 19.4 µA misses the stretch row idd_hot, which stays in `signoff/pending`. Four planted faults were caught in the same run: an unreset Gray counter (logic testbench), coarse selects swapped in the ladder (dose_ea), a fine ladder segment ten times too long (model_agreement) and a dummy on a signal net of the core (LVS). In that run the ladder faults gave dose_ea down to 0.423 eV and model_agreement up to 32.1%, each at ff. A fifth, the ring's input diode drawn at 1/178 of its area, runs with `--release` only, because its 30 samples took 13 minutes in the earlier CI run of 4abeece, where it was caught. It gave rate_sigma = 21.3% against 12% (signoff sim of the rate testbench on a patched copy). The datasheet (`doc/datasheet.rst`) holds every row at every corner, the settling, supply, noise and mismatch figures, and the plots.
 
