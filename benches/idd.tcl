@@ -2,9 +2,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl liarra.tcl]
 source [file join $root tcl chain.tcl]
 
-# The logic's charges come from each cell type's own transient and one
-# interval's toggles, or with the argument "transistors" from short windows
-# of the whole netlist on transistors, about 35 minutes of CPU.
+# The logic's supply current comes from OpenSTA's dynamic power over one
+# dumped interval and from each cell's leakage weighted by its time in each
+# state, or with the argument "transistors" from short windows of the whole
+# netlist on transistors, about 35 minutes of CPU.
 set method [expr {$argc > 0 ? [lindex $argv 0] : "cells"}]
 if {$method ni {cells transistors}} {
     error "idd: method '$method' is neither cells nor transistors"
@@ -16,11 +17,12 @@ set routed [file join $root build flow liarra_logic_routed.v]
 set logic_netlist [file join $root build logic liarra_logic.spice]
 set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
 set stdcell_spice [file join $stdcells spice sg13g2_stdcell.spice]
+set spef [file join $root build flow results ihp-sg13g2 liarra_logic base 6_final.spef]
 
 set temp $env(SIGNOFF_TEMP)
 set vdd $env(SIGNOFF_VDD)
 set coarse 3
-set code [expr {[info exists env(SIGNOFF_CODE)] ? int($env(SIGNOFF_CODE)) : 6}]
+set code [::liarra::chain::part_code $coarse]
 set folder $env(SIGNOFF_DIR)
 
 # one interval of the product at n = 4
@@ -31,8 +33,8 @@ set burst_cycles 49
 # host load on each output of the logic
 set port_load_f 10e-15
 
-if {$method eq "cells" && ![file readable $routed]} {
-    error "no routed logic at $routed: run make routed"
+if {$method eq "cells" && !([file readable $routed] && [file readable $spef])} {
+    error "no routed logic or wiring at $routed and $spef: run make routed"
 }
 if {$method eq "transistors" && ![file readable $logic_netlist]} {
     error "no logic netlist at $logic_netlist: run make logic-cells"
@@ -43,12 +45,11 @@ puts "fine_code = $code"
 set analog [::liarra::chain::idd_analog $temp $vdd $code $coarse]
 
 if {$method eq "cells"} {
-    # each cell's charges at this corner
-    set cells [::liarra::chain::run_bench idd_cells [join [list \
+    # each cell type's leakage in every static state at this corner
+    ::liarra::chain::run_bench idd_leakage [join [list \
         [::liarra::chain::header $temp $vdd] \
-        ".include $stdcell_spice"] "\n"]]
-    set cell_load_f [dict get [::liarra::log_figures $cells cell_load_f] cell_load_f]
-    set table [::liarra::cell_table [file join $folder idd_cells.txt] $vdd $cell_load_f]
+        ".include $stdcell_spice"] "\n"]
+    set table [::liarra::leakage_table [file join $folder idd_leakage.log]]
 
     # one interval of the gate-level logic with the CCO at the chain's rate
     set here [pwd]
@@ -59,7 +60,7 @@ if {$method eq "cells"} {
         >& idd_activity_build.log
     set activity_log [exec vvp -n idd_activity.vvp +cco_hz=[dict get $analog cco_hz] +dump=idd_activity.vcd 2>@1]
     cd $here
-    set events [::liarra::log_figures $activity_log {burst_from_ns burst_to_ns interval_count acc_step dump_cycles dump_acc}]
+    set events [::liarra::log_figures $activity_log {burst_from_ns burst_to_ns interval_count acc_step dump_cycles dump_acc dump_to_ns}]
     if {[dict get $events dump_acc] != 0} {
         error "the accumulator held [dict get $events dump_acc] before the dump, so the window is not the first accumulated interval"
     }
@@ -74,28 +75,34 @@ if {$method eq "cells"} {
         error "the accumulator stepped by [dict get $events acc_step], not the count to the power 4"
     }
 
-    # half a picosecond past each printed edge, so rounding to seconds keeps
-    # the count's update edge out of the burst and the accumulator's in it
+    # dynamic power from the kit's Liberty at this corner's supply, with the
+    # routed wiring; no Liberty is at 85 C, and its switching energy follows
+    # the supply far more than the temperature
+    set liberty [dict get {tt typ_1p20V_25C ss slow_1p08V_125C ff fast_1p32V_m40C} $env(SIGNOFF_PROCESS)]
+    set liberty_vdd [dict get {tt 1.2 ss 1.08 ff 1.32} $env(SIGNOFF_PROCESS)]
+    if {abs($vdd - $liberty_vdd) > 1e-6} {
+        error "the $env(SIGNOFF_PROCESS) Liberty is at $liberty_vdd V, not the run's $vdd V"
+    }
+    set power_log [file join $folder idd_power.log]
+    set env(IDD_LIBERTY) [file join $stdcells lib sg13g2_stdcell_$liberty.lib]
+    set env(IDD_NETLIST) $routed
+    set env(IDD_SPEF) $spef
+    set env(IDD_VCD) [file join $folder idd_activity.vcd]
+    set env(IDD_SYS_PERIOD_NS) [expr {1e9 / $sys_hz}]
+    set env(IDD_CCO_PERIOD_NS) [expr {1e9 / [dict get $analog cco_hz]}]
+    exec sta -no_init -exit [file join $root benches idd_power.tcl] > $power_log 2>@1
+    set power [::liarra::sta_power [::liarra::read_text $power_log "OpenSTA power report"]]
+
+    # leakage weighted by each instance's time in each state
     set netlist [::liarra::gate_netlist $routed]
-    set charge [::liarra::activity_charge [file join $folder idd_activity.vcd] \
-        $netlist $table $vdd $port_load_f \
-        [expr {([dict get $events burst_from_ns] + 0.0005) * 1e-9}] \
-        [expr {([dict get $events burst_to_ns] + 0.0005) * 1e-9}]]
-    set span [expr {[dict get $charge last_s] - [dict get $charge first_s]}]
-    if {$span < ($interval_cycles - 1) / double($sys_hz)} {
-        error "the activity dump spans $span s, short of the interval"
-    }
-    if {[dict get $charge burst_edges] != $burst_cycles} {
-        error "the burst held [dict get $charge burst_edges] clk_sys cycles, not $burst_cycles"
-    }
-    if {[dict get $charge sys_edges] + $burst_cycles != $interval_cycles} {
-        error "the dump held [dict get $charge sys_edges] idle cycles, not [expr {$interval_cycles - $burst_cycles}]"
+    set leakage [::liarra::state_leakage [file join $folder idd_activity.vcd] $netlist $table \
+        {idd_activity logic_routed} [expr {[dict get $events dump_to_ns] * 1e-9}]]
+    if {abs([dict get $leakage span_s] - $interval_cycles / double($sys_hz)) > 1e-6} {
+        error "the activity dump spans [dict get $leakage span_s] s, not the interval"
     }
     set logic [dict create \
-        logic_leak_ua [expr {[dict get $charge leak_a] * 1e6}] \
-        logic_sys_fc [expr {[dict get $charge sys_c] / [dict get $charge sys_edges] * 1e15}] \
-        logic_cco_fc [expr {[dict get $charge cco_c] / [dict get $charge cco_edges] * 1e15}] \
-        logic_burst_fc [expr {[dict get $charge burst_c] / $burst_cycles * 1e15}]]
+        logic_leak_ua [expr {[dict get $leakage leak_a] * 1e6}] \
+        logic_dynamic_ua [expr {([dict get $power internal_w] + [dict get $power switching_w]) / $vdd * 1e6}]]
 } else {
     # The logic deck samples the first 4 of the 49 burst cycles, all in the
     # first squaring, with a count of 6 where the product counts about 1000 CCO
@@ -122,11 +129,6 @@ if {$method eq "cells"} {
     }
 }
 
-set terms [dict merge [dict remove $analog cco_rise_ns cco_fall_ns first_gate_fc] \
-    [dict remove $logic burst_count] \
-    [dict create sys_hz $sys_hz interval_cycles $interval_cycles burst_cycles $burst_cycles]]
-set result [::liarra::idd_combine $terms]
-
 foreach {name value} $analog {
     puts [format "%s = %.5g" $name $value]
 }
@@ -136,15 +138,25 @@ if {$method eq "cells"} {
     puts "logic_cells = [expr {[dict size [dict get $netlist instances]] - $fillers}]"
     puts "filler_cells = $fillers"
     puts "interval_count = [expr {int([dict get $events interval_count])}]"
-    puts "unattributed_toggles = [dict get $charge unattributed]"
-    puts "substituted_arcs = [dict get $charge substituted]"
+    puts "annotated_pins = [dict get $power annotated]"
+    puts [format "leak_unmeasured_ppm = %.3g" [dict get $leakage unmeasured_ppm]]
+    puts [format "liberty_leak_ua = %.5g" [expr {[dict get $power leakage_w] / $vdd * 1e6}]]
+    foreach {name value} $logic {
+        puts [format "%s = %.5g" $name $value]
+    }
+    set idd [expr {[dict get $analog idd_analog_ua] + [dict get $logic logic_leak_ua] + [dict get $logic logic_dynamic_ua]}]
 } else {
+    set terms [dict merge [dict remove $analog cco_rise_ns cco_fall_ns first_gate_fc] \
+        [dict remove $logic burst_count] \
+        [dict create sys_hz $sys_hz interval_cycles $interval_cycles burst_cycles $burst_cycles]]
+    set result [::liarra::idd_combine $terms]
     puts "burst_sampled_cycles = $burst_sampled"
+    foreach {name value} $logic {
+        puts [format "%s = %.5g" $name $value]
+    }
+    foreach name {logic_idle_fc logic_burst_fc cco_edges logic_ua} {
+        puts [format "interval_%s = %.5g" $name [dict get $result $name]]
+    }
+    set idd [dict get $result idd_ua]
 }
-foreach {name value} $logic {
-    puts [format "%s = %.5g" $name $value]
-}
-foreach name {logic_idle_fc logic_burst_fc cco_edges logic_ua} {
-    puts [format "interval_%s = %.5g" $name [dict get $result $name]]
-}
-puts [format "idd_ua = %.4f" [dict get $result idd_ua]]
+puts [format "idd_ua = %.4f" $idd]

@@ -71,7 +71,7 @@ module idd_activity;
     #(SYS_HALF_NS / 2);
     if (cycle == CLOSING_TICK - LEAD_CYCLES) begin
       $dumpfile(dump);
-      $dumpvars(1, logic_routed);
+      $dumpvars(2, logic_routed);
       dumping = 1;
       $display("dump_from_ns = %.3f", $realtime);
       $display("dump_acc = %0d", acc);

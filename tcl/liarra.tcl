@@ -1,5 +1,5 @@
 set dir [file dirname [file normalize [info script]]]
-foreach part {worst arrhenius trim waves figures mismatch idd cells activity settling noise flow dose model} {
+foreach part {worst arrhenius trim waves figures mismatch idd leakage activity settling noise flow dose model} {
     source [file join $dir $part.tcl]
 }
 unset dir part
