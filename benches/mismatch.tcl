@@ -38,11 +38,27 @@ proc device {line} {
         length [expr {[::liarra::spice_number $length] * 1e6}] line $line
 }
 
+proc resistor {line} {
+    if {![regexp -nocase {^(\S+)\s+\S+\s+\S+\s+\S+\s+rhigh\s+(.*)$} $line -> name parameters]} {
+        return {}
+    }
+    if {![regexp -nocase {(?:^|\s)w\s*=\s*(\S+)} $parameters -> width] ||
+        ![regexp -nocase {(?:^|\s)l\s*=\s*(\S+)} $parameters -> length]} {
+        error "a resistor without w or l: $line"
+    }
+    dict create name [string tolower $name] model rhigh gate {} \
+        width [expr {[::liarra::spice_number $width] * 1e6}] \
+        length [expr {[::liarra::spice_number $length] * 1e6}] line $line
+}
+
 # every device below an instance, with its path for @ vectors
 proc devices_below {cells cell path} {
     set found {}
     foreach line [dict get $cells $cell] {
         set fields [device $line]
+        if {$fields eq ""} {
+            set fields [resistor $line]
+        }
         if {$fields ne ""} {
             lappend found [dict merge $fields [dict create path "$path.[dict get $fields name]" cell $cell]]
             continue
@@ -64,6 +80,7 @@ proc mismatch_group {name cell gate} {
     }
     if {$cell eq "liarra_ladder"} {
         switch -regexp -- $name {
+            {^xr} { return rhigh }
             {^xm(ts|pt|po)$} { return tail }
             default { return ladder }
         }
@@ -109,18 +126,25 @@ set rate "0 - ln([join $ring { + }])"
 
 set probes ""
 set perturbations ""
+# a resistor's m scales its conductance as mult scales a transistor's current
 foreach entry $devices {
-    set vector "@n.[dict get $entry path].n[dict get $entry model]"
-    append probes "echo \"device [dict get $entry path] \$&$vector\[gm\] \$&$vector\[ids\]\"\n"
-    append perturbations [string map [list @vector $vector @path [dict get $entry path] @rate $rate] {
-let base = @vector[mult]
+    if {[dict get $entry model] eq "rhigh"} {
+        set vector "@n.[dict get $entry path].nr1"
+        set factor m
+    } else {
+        set vector "@n.[dict get $entry path].n[dict get $entry model]"
+        set factor mult
+        append probes "echo \"device [dict get $entry path] \$&$vector\[gm\] \$&$vector\[ids\]\"\n"
+    }
+    append perturbations [string map [list @vector $vector @path [dict get $entry path] @rate $rate @factor $factor] {
+let base = @vector[@factor]
 let raised = base * 1.01
 set base_mult = $&base
-alter @vector[mult] = $&raised
+alter @vector[@factor] = $&raised
 op
 let rate = @rate
 echo "perturbed @path $&rate"
-alter @vector[mult] = $base_mult
+alter @vector[@factor] = $base_mult
 }]
 }
 
@@ -168,26 +192,33 @@ set base [dict get $figures none rate]
 set library_folder [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 set groups [dict create]
 puts [format "%-28s %-13s %9s %8s %8s %8s %7s" device model area_um2 svt_mv gm_id sens share_pct]
+set resistor_constants [::liarra::resistor_mismatch_constants [file join $library_folder resistors_mod_mismatch.lib] rhigh]
 foreach entry $devices {
     set path [dict get $entry path]
-    foreach key {rate gm current} {
+    set model [dict get $entry model]
+    set keys [expr {$model eq "rhigh" ? {rate} : {rate gm current}}]
+    foreach key $keys {
         if {![dict exists $figures $path $key]} {
             error "no $key printed for $path"
         }
     }
-    set current [dict get $figures $path current]
     set sensitivity [expr {([dict get $figures $path rate] - $base) / log(1.01)}]
     if {abs($sensitivity) < 0.02} {
         continue
     }
-    set model [dict get $entry model]
-    set library [file join $library_folder [expr {[string match *_hv_* $model] ? "sg13g2_moshv_mismatch.lib" : "sg13g2_moslv_mismatch.lib"}]]
-    set constants [::liarra::mismatch_constants $library $model]
-    set gm_over_id [expr {[dict get $figures $path gm] / $current}]
-    set share [::liarra::mismatch_share $sensitivity $gm_over_id [dict get $entry width] [dict get $entry length] $constants]
     set area [expr {[dict get $entry width] * [dict get $entry length]}]
-    puts [format "%-28s %-13s %9.1f %8.3f %8.1f %+8.3f %7.2f" $path $model $area \
-        [expr {1e3 * [dict get $constants threshold] / sqrt($area)}] [expr {abs($gm_over_id)}] $sensitivity $share]
+    if {$model eq "rhigh"} {
+        set sigma [::liarra::resistor_sigma [dict get $entry width] [dict get $entry length] $resistor_constants]
+        set share [expr {100.0 * abs($sensitivity) * $sigma}]
+        puts [format "%-28s %-13s %9.1f %8s %8s %+8.3f %7.2f" $path $model $area - - $sensitivity $share]
+    } else {
+        set library [file join $library_folder [expr {[string match *_hv_* $model] ? "sg13g2_moshv_mismatch.lib" : "sg13g2_moslv_mismatch.lib"}]]
+        set constants [::liarra::mismatch_constants $library $model]
+        set gm_over_id [expr {[dict get $figures $path gm] / [dict get $figures $path current]}]
+        set share [::liarra::mismatch_share $sensitivity $gm_over_id [dict get $entry width] [dict get $entry length] $constants]
+        puts [format "%-28s %-13s %9.1f %8.3f %8.1f %+8.3f %7.2f" $path $model $area \
+            [expr {1e3 * [dict get $constants threshold] / sqrt($area)}] [expr {abs($gm_over_id)}] $sensitivity $share]
+    }
     dict lappend groups [mismatch_group [dict get $entry name] [dict get $entry cell] [dict get $entry gate]] $share
 }
 

@@ -47,3 +47,41 @@ proc ::liarra::quadrature {values} {
     }
     expr {sqrt($sum)}
 }
+
+# the kit's mismatch constants of a poly resistor, read from its subcircuit:
+# sheet (% um), width and length (um, per square root of um), and the width
+# lost at the edges (um)
+proc ::liarra::resistor_mismatch_constants {library model} {
+    set text [::liarra::read_text $library "resistor mismatch library"]
+    if {![regexp -nocase "\\.subckt\\s+$model\\s.*?\\.ends\\s+$model" $text block]} {
+        error "no subcircuit $model in $library"
+    }
+    set constants [dict create]
+    foreach {name key} {smm_rsh sheet smm_w width smm_l length} {
+        if {![regexp -line "^\\+\\s*$name\\s*=\\s*(\\S+)" $block -> value] || ![string is double -strict $value]} {
+            error "no $name for $model in $library"
+        }
+        dict set constants $key $value
+    }
+    if {![regexp -line {^\+\s*weff\s*=\s*w\s*-\s*(\S+)\s*$} $block -> offset]} {
+        error "no effective width for $model in $library"
+    }
+    dict set constants offset [expr {[::liarra::spice_number $offset] * 1e6}]
+    return $constants
+}
+
+# relative sigma of one resistor's value, width and length in um
+proc ::liarra::resistor_sigma {width length constants} {
+    foreach value [list $width $length] {
+        if {![string is double -strict $value]} {
+            error "resistor sigma: '$value' is not a number"
+        }
+    }
+    set effective [expr {$width - [dict get $constants offset]}]
+    if {$effective <= 0 || $length <= 0} {
+        error "resistor sigma: the resistor has no area"
+    }
+    expr {hypot(hypot([dict get $constants sheet] / 100.0 / sqrt($effective * $length),
+        [dict get $constants width] / ($effective * sqrt($length))),
+        [dict get $constants length] / ($length * sqrt($effective)))}
+}

@@ -12,3 +12,13 @@ check_error "nothing to add" {::liarra::quadrature {}} "*no values*"
 set library [file join $cases mismatch_constants.lib]
 check "constants from the library" {::liarra::mismatch_constants $library sg13_hv_nmos} {threshold 0.007 beta 0.005}
 check_error "a model the library lacks" {::liarra::mismatch_constants $library sg13_lv_pmos} "*no sg13g2_lv_pmos_delvto_mm*"
+
+set resistor [::liarra::resistor_mismatch_constants [file join $cases mismatch_resistor.lib] rhigh]
+check "resistor constants" {dict get $resistor sheet} 5
+check_near "effective width offset" {dict get $resistor offset} 0.04 1e-12
+# sheet 5 % / sqrt(0.46 * 20), width 0.01 / (0.46 * sqrt(20)), length 0.01 / (20 * sqrt(0.46))
+check_near "resistor sigma, 0.5 by 20 um" {::liarra::resistor_sigma 0.5 20 $resistor} 0.017202 2e-6
+check_near "four times the length halves the sheet term" {::liarra::resistor_sigma 0.5 80 $resistor} 0.0086 2e-5
+check_error "resistor without its constants" {::liarra::resistor_mismatch_constants [file join $cases mismatch_resistor.lib] rppd} "*no smm_w for rppd*"
+check_error "resistor narrower than its edge loss" {::liarra::resistor_sigma 0.03 20 $resistor} "*no area*"
+check_error "resistor of no such model" {::liarra::resistor_mismatch_constants [file join $cases mismatch_resistor.lib] rsil} "*no subcircuit rsil*"
