@@ -7,6 +7,7 @@ set route [::liarra::flow_route_violations \
     [file join $work logs $base 5_2_route.log] [file join $work reports $base 5_route_drc.rpt]]
 set slack [::liarra::flow_slack [file join $work liarra_logic_timing.rpt]]
 
+puts "source: routed logic, stock OpenROAD flow"
 foreach name {drc antenna route_violations} {
     puts [format "%s = %d" [string map {drc drc_violations antenna antenna_violations} $name] \
         [dict get $route $name]]

@@ -71,6 +71,8 @@ if {[catch {
     lappend problems $problem
 }
 
+puts "source of failures: RTL with the model in Icarus"
+puts "source of unknown_outputs: RTL in Icarus"
 if {[info exists figures]} {
     dict for {name value} $figures {
         puts "$name = $value"

@@ -228,4 +228,5 @@ dict for {group values} $groups {
     lappend shares $total
     puts [format "%s_pct = %.3f" $group $total]
 }
+puts "source: estimate from each device's sensitivity"
 puts [format "sigma_pct = %.3f" [::liarra::quadrature $shares]]

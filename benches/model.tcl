@@ -172,6 +172,8 @@ puts "dose = $dose"
 puts [format "dose_reference = %.6g" $reference]
 puts [format "dose_reference_error_pct = %.3f" [expr {100.0 * ($dose / $reference - 1.0)}]]
 puts [format "dose_departure_pct = %.3f" [dict get $fit departure_pct]]
+puts "source of dose_ea_ev: model"
+puts "source of freq_error_pct: model against the chain"
 puts [format "dose_ea_ev = %.5f" [dict get $fit ea_ev]]
 
 # the transistor chain with the extracted core, at the model's code

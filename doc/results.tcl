@@ -20,48 +20,127 @@ proc csv_fields {line} {
     return $fields
 }
 
-# row names in the order of the limits file, which is the table's order
+# rows of the locked limits, then the project's own rows, with their figures
+# and the words that the table shows for them
 set names {}
-foreach {-> name} [regexp -all -inline {\[\[spec\]\]\s*\nname\s*=\s*"([^"]+)"} [slurp signoff/liarra.limits.toml]] {
-    lappend names $name
+set figures [dict create]
+set abouts [dict create]
+foreach file {signoff/liarra.limits.toml signoff/liarra.toml} {
+    foreach part [lrange [split [string map {"[[spec]]" \x01} [slurp $file]] \x01] 1 end] {
+        set part [lindex [split [string map {"\n\[" \x02} $part] \x02] 0]
+        if {![regexp -line {^name\s*=\s*"([^"]+)"} $part -> name]
+            || ![regexp -line {^figure\s*=\s*"([^"]+)"} $part -> figure]
+            || ![regexp -line {^about\s*=\s*"([^"]+)"} $part -> about]} {
+            error "a row of $file has no name, figure or about"
+        }
+        lappend names $name
+        dict set figures $name $figure
+        dict set abouts $about $name
+    }
 }
 
-# the netlist each value came from, and each row's values by place; the
-# samples of one row and corner count as one place
-set sources [dict create]
+# each row's values by place; the samples of one row and corner count as one place
 set places [dict create]
 foreach line [lrange [split [string trim [slurp $run/spec/values.csv]] "\n"] 1 end] {
     lassign [csv_fields $line] row where value unit netlist
-    dict set sources $row [dict get {schematic schematic extracted "extracted layout" model model configured RTL} $netlist]
     regsub { sample [0-9]+$} $where "" where
     dict lappend places $row $where $value
 }
 
-# signoff names the netlists that a testbench simulated, so the rows whose
-# figure comes from the model, the logic's RTL or the routed logic say so
-foreach {row source} {
-    dose_ea model
-    model_agreement "model and schematic"
-    logic_bench "RTL with the model"
-    logic_reset RTL
-    flow_route "routed logic"
-    flow_setup "routed logic"
-    flow_hold "routed logic"
-} {
-    if {[dict exists $sources $row]} {
-        dict set sources $row $source
+# the configuration's testbenches with their cells, and the drawn cells
+proc toml_tables {text kind} {
+    set tables {}
+    foreach part [lrange [split [string map [list "\[\[$kind\]\]" \x01] $text] \x01] 1 end] {
+        set part [lindex [split [string map {"\n\[" \x02} $part] \x02] 0]
+        set table [dict create]
+        foreach {-> key value} [regexp -all -inline -line {^(\w+)\s*=\s*(.*?)\s*$} $part] {
+            dict set table $key [string map {\" "" , " " \[ "" \] ""} $value]
+        }
+        lappend tables $table
+    }
+    return $tables
+}
+set configuration [slurp signoff/liarra.toml]
+set drawn {}
+foreach cell [toml_tables $configuration cell] {
+    if {[dict exists $cell extracted] || [dict exists $cell layout]} {
+        lappend drawn [dict get $cell name]
+    }
+}
+regexp -line {^cells\s*=\s*\[(.*)\]} $configuration -> library_cells
+set library_cells [string map {\" "" , " "} $library_cells]
+set bench_cells [dict create]
+foreach bench [toml_tables $configuration bench] {
+    if {[dict exists $bench cell]} {
+        dict set bench_cells [dict get $bench name] [dict get $bench cell]
+    } elseif {[dict exists $bench deck]} {
+        dict set bench_cells [dict get $bench name] $library_cells
+    } else {
+        dict set bench_cells [dict get $bench name] {}
     }
 }
 
-set rows {}
+# A row's source is what its testbench says it measured (a model, an
+# estimate, the RTL) and the netlists of the cells that it simulated.
+proc row_source {run figure} {
+    global bench_cells drawn
+    lassign [split $figure .] bench name
+    set said ""
+    foreach log [lsort [glob -nocomplain $run/spec/$bench/*/command.log $run/spec/$bench/*/run.log]] {
+        set text [slurp $log]
+        if {[regexp -line "^source of $name: (.*)\$" $text -> said] || [regexp -line {^source: (.*)$} $text -> said]} {
+            break
+        }
+    }
+    set schematic {}
+    set extracted {}
+    if {[dict exists $bench_cells $bench]} {
+        foreach cell [dict get $bench_cells $bench] {
+            if {$cell in $drawn} {
+                lappend extracted $cell
+            } else {
+                lappend schematic $cell
+            }
+        }
+    }
+    set parts {}
+    if {[llength $schematic]} {
+        lappend parts "schematic [join $schematic {, }]"
+    }
+    if {[llength $extracted]} {
+        lappend parts "extracted [join $extracted {, }]"
+    }
+    set netlists [join $parts " with "]
+    if {$said ne "" && $netlists ne ""} {
+        return "$said ($netlists)"
+    }
+    if {$said eq "" && $netlists eq ""} {
+        error "no source for $figure: its testbench said none and simulated no cell"
+    }
+    return "$said$netlists"
+}
+set sources [dict create]
+foreach name $names {
+    if {[dict exists $places $name]} {
+        dict set sources $name [row_source $run [dict get $figures $name]]
+    }
+}
+
+set rows [dict create]
 foreach line [split [slurp $run/spec/table.md] "\n"] {
     if {[regexp {^\|\s*(Row|---)} $line] || ![string match |* $line]} {
         continue
     }
-    lappend rows [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+    set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+    if {![dict exists $abouts [lindex $cells 0]]} {
+        error "the table's row '[lindex $cells 0]' is in neither configuration"
+    }
+    dict set rows [dict get $abouts [lindex $cells 0]] $cells
 }
-if {[llength $rows] != [llength $names]} {
-    error "the table has [llength $rows] rows and the limits file [llength $names]"
+foreach name $names {
+    if {![dict exists $rows $name]} {
+        error "the table has no row $name"
+    }
 }
 
 set report [slurp $run/report.json]
@@ -76,8 +155,8 @@ if {[file extension $readme] eq ".rst"} {
     foreach cell {Row Limit Value Unit Where Source} {
         append table "   [expr {$cell eq "Row" ? "*" : " "}] - $cell\n"
     }
-    foreach name $names row $rows {
-        lassign $row about limit worst unit where least greatest status
+    foreach name $names {
+        lassign [dict get $rows $name] about limit worst unit where least greatest status
         set source [expr {[dict exists $sources $name] ? [dict get $sources $name] : "none"}]
         if {![dict exists $places $name]} {
             append table "   * - $name\n     - $limit\n     - not measured\n     - $unit\n     - \n     - none\n"
@@ -104,8 +183,8 @@ if {[file extension $readme] eq ".rst"} {
 } else {
     set table "$heading\n\n"
     append table "| Row | Limit | Worst | Unit | Where | Source | Status |\n|---|---|---|---|---|---|---|\n"
-    foreach name $names row $rows {
-        lassign $row about limit worst unit where least greatest status
+    foreach name $names {
+        lassign [dict get $rows $name] about limit worst unit where least greatest status
         set source [expr {[dict exists $sources $name] ? [dict get $sources $name] : "none"}]
         append table "| $name | $limit | $worst | $unit | $where | $source | $status |\n"
     }
