@@ -207,3 +207,10 @@ CI over its 30 minutes with the model, logic and flow
 -----------------------------------------------------
 
 The first CI run with the model, the logic testbench, the flow and the routed idd passed both configurations but took 42.2 minutes of wall time in a clean clone: 3.5 minutes of build, which now holds the flow, 24.5 minutes of rows and 13 minutes of faults. The fault of the ring's small input diode reruns the 30 mismatch samples of rate_sigma at two workers, and the trim at ff ran its rate decks one after the other for 9.5 minutes before the whole circuit could start at 85 °C. The trim now runs the four temperatures of each fit at once, the interval that the logic discards in the chain testbenches is 6 clk_sys cycles instead of 16, and the diode fault runs with ``--release`` only. A fault of a fine ladder segment drawn ten times too long, which misses model_agreement at tt by 26.2% (model testbench, signoff sim on a copy, schematic ladder and ring with the extracted core), takes its place in CI.
+
+Switching charge of the logic from its own cell deck
+----------------------------------------------------
+
+The first release took the logic's switching charge from a transient of each cell type and the interval's toggles, and it could neither attribute every output move to an input edge nor charge two inputs that moved in one step (828 such arcs in an interval), so each was substituted. The idd testbench now takes the dynamic power from OpenSTA's ``report_power`` over the interval's dump with the routed SPEF and the kit's Liberty at the corner's supply, and fails unless every one of the 9237 pins takes its activity from the dump. The clocks are declared at the interval's own rates, because with the timing constraint's 400 kHz on clk_cco OpenSTA charged the clk_cco flip-flops at that rate and read 0.94 µW of internal power in place of 0.52 µW. At tt, 27 °C and fine code 6 OpenSTA gave 0.634 µA of switching current, against 0.330 µA from the cell deck in the first release's CI run (idd testbench, signoff sim, schematic ladder and ring with the extracted core, routed logic). Most of the difference is the flip-flops' clock pins, which Liberty charges about 26 fJ an edge. The Liberty figure is kept, being the kit's own characterisation.
+
+Liberty has no corner at 85 °C, and its typical corner is at 25 °C, so the leakage comes from a deck of one cell of each type at the row's corner. Every combinational cell is stepped through all its input states in operating points, and the flip-flop walks its twelve held states in a transient, because an operating point with a nodeset on Q did not hold the stored value. Each instance's leakage is weighted by its time in each state from the dump. At tt, 27 °C this gave 0.301 µA, against 0.371 µA from Liberty's state-dependent leakage at 25 °C in the same run and 0.372 µA from the first release's averaged cell deck.
