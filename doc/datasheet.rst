@@ -485,7 +485,7 @@ Layout
 
 .. image:: liarra_core_layout.png
 
-The drawn core, with the sensor pair and the divider loop in common centroid. The core's own configuration holds I_OUT's energy on the extracted layout (row core_ea).
+The drawn core, with the sensor pair, its cascodes and the divider loop in common centroid, and a dummy gate at each end of every run. The core's own configuration holds I_OUT's energy on the extracted layout (row core_ea).
 
 .. image:: liarra_logic_routed.png
 

@@ -136,7 +136,12 @@ The first cut's rate spread was 10.0% of the mean over 28 of 30 samples at ss, 1
 Dummies on a signal net
 -----------------------
 
-The first drawn core ended each run of shared diffusion in a dummy finger whose gate was on the off rail and whose source and drain shared the outer strip of the last device. Such a dummy is a transistor on a signal net, and LVS of liarra_core counted 28 hv nMOS against 14 in the schematic, with extra source and drain terminals on ITAIL, IOUT and VDD (signoff extract, first layout). Every dummy now sits on its own diffusion with gate, source and drain on VSS or VDD, which LVS drops as shorted. The layout fault of the core plants such a dummy again.
+The first drawn core ended each run of shared diffusion in a dummy finger whose gate was on the off rail and whose source and drain shared the outer strip of the last device. Such a dummy is a transistor on a signal net, and LVS of liarra_core counted 28 hv nMOS against 14 in the schematic, with extra source and drain terminals on ITAIL, IOUT and VDD (signoff extract, first layout). Every dummy then sat on its own diffusion with gate, source and drain on VSS or VDD, which LVS drops as shorted, and the layout fault of the core planted such a dummy again.
+
+Matched fingers at the diffusion edge
+-------------------------------------
+
+The first drawn core ended each run of shared diffusion at the outer strip of its last device and placed the dummy on its own diffusion. In the sensor run MS1 MS2 MS2 MS1 both MS1 fingers stood 0.34 µm from the diffusion edge and MS2's about 2 µm, and M4's segments had 2 of 6 fingers at an edge against 2 of 13 in M1 (design review of the first release, finding A3). The device models carry no edge distance, so no simulation could show the resulting threshold shift, and each mV of it moves the rate by 3% to 4%. Every run now ends in a dummy gate on the same diffusion. A dummy on a rail lies wholly on it, and a dummy on a signal net is gated off with both sides on that net and is drawn in the schematic, so LVS of liarra_core still matches (signoff run of signoff/liarra_core.toml, drawn checks). Magic gave the first such dummy of each net the junction area of the whole net, 917 µm² on X, and the finger merge now takes the one side that Magic records. The layout fault of the core now plants a dummy from a signal net to the off rail.
 
 Ladder stepped by the logic's reset
 -----------------------------------

@@ -1,6 +1,7 @@
 # sizes: finger width (um), length (um), fingers
 array set size {
-    MS  {7.8 1.3 2}
+    MS  {10 0.55 4}
+    MC  {7.8 1 2}
     M1  {4 1 13}
     M4  {4 1 6}
     M2  {10 1 400}
@@ -14,7 +15,8 @@ array set size {
 
 # devices: size, gate, drain, source
 array set device {
-    MS1 {MS VG1 ID1 VDD}         MS2 {MS VG2 ID2 VDD}
+    MS1 {MS VG1 S1 VDD}          MS2 {MS VG2 S2 VDD}
+    MC1 {MC VCAS ID1 S1}         MC2 {MC VCAS ID2 S2}
     M1A {M1 ID1 ID1 m1_1}        M4A {M4 ID2 ID2 m4_1}
     M1B {M1 ID1 m1_1 m1_2}       M4B {M4 ID2 m4_1 m4_2}
     M1C {M1 ID1 m1_2 m1_3}       M4C {M4 ID2 m4_2 m4_3}
@@ -32,8 +34,9 @@ array set kind {
     lvpmos {pdiff pfet pdc nsd nsc nwell 1.0 VDD}
 }
 
-# trunks, left to right; the first six are the ports
-set nets {VG1 VG2 ITAIL IOUT VDD VSS ID1 ID2 X C M3D OD m1_1 m1_2 m1_3 m4_1 m4_2 m4_3}
+# trunks, left to right, the ports first
+set ports {VG1 VG2 VCAS ITAIL IOUT VDD VSS}
+set nets [concat $ports {ID1 ID2 S1 S2 X C M3D OD m1_1 m1_2 m1_3 m4_1 m4_2 m4_3}]
 set pitch 0.9
 set trunk_pitch 0.9
 set gap 0.42
@@ -70,6 +73,19 @@ proc centroid {a b count} {
         lappend list [lindex [list $a $b $b $a] [expr {$index % 4}]]
     }
     return $list
+}
+
+# a and b in finger pairs as a a b b b b a a, so that the run ends on their
+# shared source; common-centroid for four fingers each
+proc paired {a b count} {
+    if {$count % 2} {error "$a and $b: pairs of fingers need an even count"}
+    concat {*}[lmap name [centroid $a $b [expr {$count / 2}]] {list $name $name}]
+}
+
+# a and b as islands a b b a, each with half the fingers
+proc apart {a b count} {
+    if {$count % 2} {error "$a and $b: two islands each need an even count"}
+    join [lmap name [centroid $a $b 2] {lrepeat [expr {$count / 2}] $name}] " | "
 }
 
 # cut points that split count items into parts, mirror-symmetric
@@ -116,13 +132,17 @@ proc interleave {a count_a b count_b rows} {
 
 # device rows
 
-# fingers to islands of shared diffusion, each finger as {name left right},
-# with a dummy on its own diffusion at each end, wholly on the off net
+# fingers to islands of shared diffusion, each finger as {name left right};
+# a bar starts a new island
 proc plan {fingers off} {
     set islands {}
     set island {}
     set edge ""
     foreach name $fingers next [lrange $fingers 1 end] {
+        if {$name eq "|"} {
+            set edge ""
+            continue
+        }
         lassign $::device($name) - - drain source
         if {$edge eq $drain} {
             set pair [list $drain $source]
@@ -132,7 +152,7 @@ proc plan {fingers off} {
             if {$island ne ""} {lappend islands $island}
             set island {}
             set pair [list $source $drain]
-            if {$next ne ""} {
+            if {$next ni {"" |}} {
                 set shared [lrange $::device($next) 2 3]
                 if {$source in $shared && $drain ni $shared} {set pair [list $drain $source]}
             }
@@ -141,10 +161,18 @@ proc plan {fingers off} {
         set edge [lindex $pair 1]
     }
     lappend islands $island
-    concat {*}[lmap island $islands {
-        list [list [list dummy:$off:[lindex $island 0 0] $off $off]] $island \
-            [list [list dummy:$off:[lindex $island end 0] $off $off]]
-    }]
+    lmap island $islands {
+        list [dummy [lindex $island 0 1] $off [lindex $island 0 0]] {*}$island \
+            [dummy [lindex $island end 2] $off [lindex $island end 0]]
+    }
+}
+
+# end gate of an island, sized as its neighbour. An island that ends on a
+# signal net gets a dummy with both sides on that net, so it has no V_DS and
+# adds no leakage path to a rail
+proc dummy {net off neighbour} {
+    set gate [expr {$net in {VDD VSS} ? $net : $off}]
+    list dummy:$gate:$neighbour $net $net
 }
 
 proc island_width {island} {
@@ -332,15 +360,16 @@ foreach fingers [list [centroid MT1 MT2 [lindex $size(MT) 2]] \
 lappend rows $segments
 set y [block nmos 0 $rows]
 
-# output mirror
+# output mirror, MP1's pair among MP2's, then the sensor cascodes
 set rows {}
-foreach fingers [interleave MP2 [lindex $size(MP2) 2] MP1 [lindex $size(MP1) 2] 5] {
+foreach fingers [interleave {MP2 MP2} [expr {[lindex $size(MP2) 2] / 2}] {MP1 MP1} [expr {[lindex $size(MP1) 2] / 2}] 5] {
     lappend rows [list [list $x0 [plan $fingers VDD]]]
 }
+lappend rows [list [list $x0 [plan [apart MC1 MC2 [lindex $size(MC) 2]] VDD]]]
 set y [block pmos [expr {$y + 3.0}] $rows]
 
 # sensor pair
-set y [block lvpmos [expr {$y + 3.0}] [list [list [list $x0 [plan [centroid MS1 MS2 [lindex $size(MS) 2]] VDD]]]]]
+set y [block lvpmos [expr {$y + 3.0}] [list [list [list $x0 [plan [paired MS1 MS2 [lindex $size(MS) 2]] VDD]]]]]
 
 # trunks, with the labels at their top ends
 set index 0
@@ -351,7 +380,7 @@ foreach net $nets {
     foreach by $ys {via via2 $x $by}
     box [um [expr {$x - 0.2}]] [um [expr {[lindex $ys end] - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {[lindex $ys end] + 0.2}]]
     label $net c metal3
-    if {[incr index] <= 6} {port make $index}
+    if {[incr index] <= [llength $ports]} {port make $index}
 }
 
 select top cell

@@ -1,6 +1,7 @@
 # Magic gives every finger its own transistor, which makes a chain transient
 # about five times slower. Fingers in parallel become one device with ng
-# fingers here, and shorted dummies are dropped.
+# fingers here, and shorted dummies are dropped. A dummy with both sides on a
+# signal net stays, merged only with the dummies of that net.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl waves.tcl]
 
@@ -35,6 +36,23 @@ foreach line $lines {
         lassign [split $pair =] name number
         dict set size $name $number
     }
+
+    # Magic records the junction of only one side of a device whose sides
+    # share a net, and gives the other the node's whole area or nothing, so
+    # both sides take the recorded one
+    if {$drain eq $source} {
+        set sides {}
+        foreach {area perimeter} {as ps ad pd} {
+            set value [::liarra::spice_number [dict get $size $area]]
+            if {$value > 0} {lappend sides [list $value [dict get $size $perimeter]]}
+        }
+        lassign [lindex [lsort -real -index 0 $sides] 0] area perimeter
+        dict set size as $area
+        dict set size ad $area
+        dict set size ps $perimeter
+        dict set size pd $perimeter
+    }
+
     if {[string compare $drain $source] > 0} {
         lassign [list $source $drain] drain source
         dict with size {lassign [list $as $ad $ps $pd] ad as pd ps}
