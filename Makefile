@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 CORNER ?= tt
 
-.PHONY: all build netlists typ interval idd idd-transistors rate arrhenius mc test unit review signoff check core dose logic dose-arguments settling settling-power settling-coarse supply noise plots
+.PHONY: all build netlists typ interval idd idd-transistors rate arrhenius chain-trim coarse mc test unit review signoff check core dose logic dose-arguments settling settling-power settling-coarse supply noise plots
 
 all: build
 
@@ -22,12 +22,13 @@ build: netlists logic-cosim logic-cells
 
 netlists: $(NETLISTS)
 
-# one xschem at a time: parallel starts without a private undo store lose netlists
+# one xschem at a time, each with the private undo store of
+# xschem/netlist.tcl, because parallel starts lose netlists
 .NOTPARALLEL: netlists
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch xschem/netlist.tcl
 	@mkdir -p $(HOME)/.xschem build/netlist
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --tcl 'source $(CURDIR)/xschem/netlist.tcl' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
@@ -41,7 +42,7 @@ typ: build
 # the product's 40 ms interval, up to 2 hours at 85 C; not part of CI
 interval: build
 	@tclsh tcl/arguments.tcl CORNER=$(CORNER) TEMP=$(or $(TEMP),27)
-	$(SIM) interval --corner $(CORNER) --at temp=$(or $(TEMP),27) | tee build/interval.txt | grep -E '^interval|count|freq_khz|acc_word|repeated'
+	$(SIM) interval --corner $(CORNER) --at temp=$(or $(TEMP),27) | tee build/interval.txt | grep -E '^interval|count|period|freq_khz|acc_word|repeated'
 
 # supply current at one corner, and its logic windows on transistors (about 35 minutes, not part of CI)
 idd: build
@@ -60,23 +61,43 @@ arrhenius: netlists
 	@tclsh tcl/arguments.tcl CORNER=$(CORNER) $(if $(CODE),CODE=$(CODE))
 	$(SIM) arrhenius --corner $(CORNER) $(if $(CODE),--at code=$(CODE))
 
+# the first release's trim, a search on chain rate decks, against the DC
+# trim at one corner; outside CI
+chain-trim: build
+	@tclsh tcl/arguments.tcl CORNER=$(CORNER)
+	$(SIM) chain_trim --corner $(CORNER) --out build/signoff/liarra.sim.chain_trim_$(CORNER) \
+	  | tee build/chain_trim_$(CORNER).txt | grep -E '^chain_trim|trim_code|trim_ea_ev|difference'
+
+# energy at COARSE 0, 1 and 2 against its share of the COARSE = 3 energy
+coarse: build
+	@tclsh tcl/arguments.tcl CORNER=$(CORNER)
+	$(SIM) coarse --corner $(CORNER) --out build/signoff/liarra.sim.coarse_$(CORNER) \
+	  | tee build/coarse_$(CORNER).txt | grep -E '^coarse|error_pct|at COARSE'
+
 mc: netlists
 	@tclsh tcl/arguments.tcl CORNER=$(CORNER) $(if $(VDD),VDD=$(VDD))
 	$(SIM) rate --corner $(CORNER) --at temp=27 $(if $(VDD),--at vdd=$(VDD)) --samples 30
 
 # a stepped temperature history on the model, whose parameters come from
-# this corner's block runs. signoff's exit code judges the rows at n = 4, so
-# the dose is taken as made when the testbench printed its energy
+# this corner's block runs. signoff's exit code also judges the rows, which
+# hold at n = 4 only, so make dose fails on a failed or unmeasured run alone
+DOSE_N := $(or $(N),4)
+DOSE_HISTORY := $(or $(HISTORY),benches/model_history.txt)
+DOSE_LOGS := build/signoff/liarra.sim.model/spec/model/*/command.log
+
 # the arguments are checked before the build, which holds the flow
-dose: dose-arguments build
-	@tclsh tcl/arguments.tcl CORNER=$(CORNER) N=$(or $(N),4) HISTORY=$(or $(HISTORY),benches/model_history.txt)
+dose: dose-arguments
+	$(MAKE) build
+	LIARRA_HISTORY=$(DOSE_HISTORY) $(SIM) model --corner $(CORNER) --at n=$(DOSE_N) > build/dose.txt; \
+	if grep -q -e 'exited with' -e 'not measured' build/dose.txt; then \
+	  cat build/dose.txt >&2; echo "make dose: the model testbench failed" >&2; exit 1; \
+	fi
+	@grep -q '^dose_ea_ev = ' $(DOSE_LOGS) || \
+	  { echo "make dose: the model testbench printed no dose; see build/dose.txt" >&2; exit 1; }
+	@grep -h -E '^(temperature history|dose at|dose =|dose_ea_ev|power|fine_code|freq_error_pct)' $(DOSE_LOGS)
 
 dose-arguments:
-	@tclsh tcl/arguments.tcl CORNER=$(CORNER) N=$(or $(N),4) HISTORY=$(or $(HISTORY),benches/model_history.txt)
-	-LIARRA_HISTORY=$(or $(HISTORY),benches/model_history.txt) $(SIM) model --corner $(CORNER) --at n=$(or $(N),4) > build/dose.txt
-	@grep -q '^dose_ea_ev = ' build/signoff/liarra.sim.model/spec/model/*/command.log || \
-	  { echo "make dose: the model testbench printed no dose; see build/dose.txt" >&2; exit 1; }
-	@grep -h -E '^(temperature history|dose at|dose =|dose_ea_ev|power|fine_code|freq_error_pct)' build/signoff/liarra.sim.model/spec/model/*/command.log
+	@tclsh tcl/arguments.tcl CORNER=$(CORNER) N=$(DOSE_N) HISTORY=$(DOSE_HISTORY)
 
 logic: routed
 	$(SIM) logic --corner tt | tee build/logic_bench.txt | grep -E '^logic|failures|unknown_outputs'

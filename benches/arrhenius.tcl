@@ -7,19 +7,16 @@ set coarse [expr {[info exists env(SIGNOFF_COARSE)] ? int($env(SIGNOFF_COARSE)) 
 
 # a part is trimmed once, at the top coarse setting; lower settings keep its
 # code. a code given by hand replaces the trim
-if {[info exists env(SIGNOFF_CODE)]} {
-    set code [expr {int($env(SIGNOFF_CODE))}]
-} else {
-    set trim [::liarra::chain::trim 3]
-    set code [dict get $trim code]
-    puts "trim at 1.2 V and COARSE = 3, code and energy: [dict get $trim tried]"
-}
+set code [::liarra::chain::part_code]
 
 set trimmed [::liarra::chain::energy $vdd $code $coarse]
-set untrimmed [::liarra::chain::energy $vdd 6 $coarse]
-foreach temp $::liarra::chain::temps departure [dict get $trimmed departures_pct] {
-    puts [format "rate at %g C: %.4g kHz, %.2f%% off the fit" $temp \
-        [expr {[::liarra::chain::frequency $temp $vdd $code $coarse] / 1e3}] $departure]
+if {$code == 6} {
+    set untrimmed $trimmed
+} else {
+    set untrimmed [::liarra::chain::energy $vdd 6 $coarse]
+}
+foreach temp $::liarra::chain::temps rate [dict get $trimmed rates] departure [dict get $trimmed departures_pct] {
+    puts [format "rate at %g C: %.4g kHz, %.2f%% off the fit" $temp [expr {$rate / 1e3}] $departure]
 }
 set target [expr {0.175 * (4 + $coarse) / 7.0}]
 puts "fine_code = $code"

@@ -20,7 +20,7 @@ set stdcell_spice [file join $stdcells spice sg13g2_stdcell.spice]
 set temp $env(SIGNOFF_TEMP)
 set vdd $env(SIGNOFF_VDD)
 set coarse 3
-set code [expr {[info exists env(SIGNOFF_CODE)] ? int($env(SIGNOFF_CODE)) : 6}]
+set code [::liarra::chain::part_code]
 set folder $env(SIGNOFF_DIR)
 
 # one interval of the product at n = 4

@@ -4,7 +4,7 @@ source [file join $root tcl chain.tcl]
 
 set temp $env(SIGNOFF_TEMP)
 set vdd $env(SIGNOFF_VDD)
-set code [::liarra::chain::part_code 3]
+set code [::liarra::chain::part_code]
 set interval 40e-3
 
 set output [::liarra::chain::run_bench noise [join [list \

@@ -5,7 +5,7 @@ source [file join $root tcl chain.tcl]
 lassign $argv event
 set temp $env(SIGNOFF_TEMP)
 set vdd $env(SIGNOFF_VDD)
-set code [::liarra::chain::part_code 3]
+set code [::liarra::chain::part_code]
 
 # the divider's output node is slowest at ss, -40 C, where its current is a
 # few picoamperes; the run covers a hand estimate of 60 ms three times over

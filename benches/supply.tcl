@@ -3,7 +3,7 @@ source [file join $root tcl liarra.tcl]
 source [file join $root tcl chain.tcl]
 
 set temp $env(SIGNOFF_TEMP)
-set code [::liarra::chain::trimmed_code 3]
+set code [::liarra::chain::part_code]
 set supplies {1.08 1.14 1.2 1.26 1.32}
 
 set rates {}

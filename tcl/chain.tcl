@@ -1,7 +1,6 @@
 namespace eval ::liarra::chain {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable temps {-40 0 27 85}
-    variable frequencies [dict create]
     variable repeated 0
 }
 
@@ -12,11 +11,6 @@ proc ::liarra::chain::header {temp vdd} {
     close $channel
     set out {}
     foreach line $lines {
-        # its title names the run's corner and temperature, which would keep
-        # the memo from matching a deck of another testbench
-        if {[regexp {^\s*\*} $line]} {
-            continue
-        }
         if {[regexp -nocase {^\s*\.temp\s} $line]} {
             set line ".temp $temp"
         } elseif {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
@@ -57,16 +51,29 @@ proc ::liarra::chain::run {name text} {
     return $output
 }
 
-# a testbench deck of benches/ with the setup include that it reads
-proc ::liarra::chain::run_bench {name setup} {
+# a testbench deck of benches/ with the setup include that it reads; a
+# second run of one deck takes a run name, under which its deck, setup and
+# log are kept apart
+proc ::liarra::chain::run_bench {name setup {run ""}} {
     variable root
-    set channel [open [file join $::env(SIGNOFF_DIR) ${name}_setup.spice] w]
+    if {$run eq ""} {
+        set run $name
+    }
+    set channel [open [file join $::env(SIGNOFF_DIR) ${run}_setup.spice] w]
     puts $channel $setup
     close $channel
     set text [::liarra::read_text [file join $root benches $name.sp] deck]
+    if {$run ne $name} {
+        set include ".include ${name}_setup.spice\n"
+        set first [string first $include $text]
+        if {$first < 0 || $first != [string last $include $text]} {
+            error "deck $name.sp does not include ${name}_setup.spice once"
+        }
+        set text [string map [list $include ".include ${run}_setup.spice\n"] $text]
+    }
     set start [clock milliseconds]
-    set output [run $name $text]
-    puts [format "%s_wall_s = %.0f" $name [expr {([clock milliseconds] - $start) / 1e3}]]
+    set output [run $run $text]
+    puts [format "%s_wall_s = %.0f" $run [expr {([clock milliseconds] - $start) / 1e3}]]
     return $output
 }
 
@@ -138,18 +145,16 @@ proc ::liarra::chain::expected_hz {temp} {
     expr {30e3 * exp(-0.175 / 8.617333262e-5 * (1.0 / ($temp + 273.15) - 1.0 / 300.15))}
 }
 
-# CCO frequency of the chain; runs longer while too few edges are seen
-proc ::liarra::chain::frequency {temp vdd code {coarse 3}} {
-    variable frequencies
-    variable repeated
-    set key [list $temp $vdd $code $coarse]
-    if {[dict exists $frequencies $key]} {
-        return [dict get $frequencies $key]
+# CCO frequency of the chain, in a run sized by an expected rate, the
+# design's unless given; runs longer while too few edges are seen
+proc ::liarra::chain::frequency {temp vdd code {coarse 3} {expected ""}} {
+    if {$expected eq ""} {
+        set expected [expected_hz $temp]
     }
     set periods 6
     for {set attempt 1} {$attempt <= 3} {incr attempt} {
-        set stop [expr {1e-6 + ($periods + 3) / [expected_hz $temp]}]
-        set step [expr {0.01 / [expected_hz $temp] / 4}]
+        set stop [expr {1e-6 + ($periods + 3) / $expected}]
+        set step [expr {0.01 / $expected / 4}]
         set name [format "rate_t%g_v%g_c%d_k%d" $temp $vdd $code $coarse]
         set body [string map [list @stop $stop @step $step @name $name] {
 .control
@@ -160,175 +165,72 @@ set wr_singlescale
 set wr_vecnames
 wrdata @name.txt v(clkout)
 .endc}]
-        set text [deck "chain rate" $temp $vdd $code $coarse $body]
-        set memo [memo_path $text]
-        if {![memo_claim $memo] && [memo_read $memo $name frequency]} {
-            dict set frequencies $key $frequency
-            return $frequency
-        }
-        set before $repeated
-        try {
-            retry_small_steps $name $text
-            set wave [::liarra::read_wrdata [file join $::env(SIGNOFF_DIR) $name.txt] $stop]
-            set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] \
-                [expr {0.3 * $vdd}] [expr {0.7 * $vdd}]]
-            if {[llength $edges] >= 6} {
-                set frequency [::liarra::edge_frequency $edges 2]
-                memo_write $memo $frequency [expr {$repeated - $before}]
-            }
-        } finally {
-            file delete -- $memo.lock
-        }
+        retry_small_steps $name [deck "chain rate" $temp $vdd $code $coarse $body]
+        set wave [::liarra::read_wrdata [file join $::env(SIGNOFF_DIR) $name.txt] $stop]
+        set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] \
+            [expr {0.3 * $vdd}] [expr {0.7 * $vdd}]]
         if {[llength $edges] >= 6} {
-            dict set frequencies $key $frequency
-            return $frequency
+            return [::liarra::edge_frequency $edges 2]
         }
         set periods [expr {$periods * 4}]
     }
     error "chain at $temp C, $vdd V, code $code: [llength $edges] edges in $stop s"
 }
 
-# Memo of chain frequencies. The trim runs the same rate decks in the
-# Arrhenius, whole and modes testbenches of one corner, so a frequency is
-# kept in build/memo under the MD5 of the deck's text, in which each
-# included file stands as the MD5 of its own text, found the same way (the
-# kit's model files too; its compiled OSDI models are not keyed). A memo
-# holds the frequency and how many of its runs were repeated, and a
-# testbench that reads it counts those repeats as its own.
-namespace eval ::liarra::chain {
-    variable file_keys [dict create]
-}
-
-proc ::liarra::chain::memo_path {text} {
-    variable root
-    file join $root build memo [content_key $text $::env(SIGNOFF_DIR) 0].txt
-}
-
-proc ::liarra::chain::content_key {text folder depth} {
-    variable file_keys
-    if {$depth > 8} {
-        error "memo: includes nested more than 8 deep under $folder"
-    }
-    set keyed ""
-    foreach line [split $text "\n"] {
-        # a .lib line with a path and a section includes; one with a name alone opens a section
-        if {[regexp -nocase {^\s*\.(include|inc|lib)\s+['"]?([^\s'"]+)['"]?(.*)$} $line -> kind path rest]
-            && !([string equal -nocase $kind lib] && [string trim $rest] eq "")} {
-            if {[file pathtype $path] ne "absolute"} {
-                set path [file join $folder $path]
-            }
-            set path [file normalize $path]
-            if {![dict exists $file_keys $path]} {
-                set inner [::liarra::read_text $path "memo: included file"]
-                # a library that includes its own sections stands as its path there
-                dict set file_keys $path $path
-                dict set file_keys $path [content_key $inner [file dirname $path] [expr {$depth + 1}]]
-            }
-            set line ".$kind [dict get $file_keys $path]$rest"
-        }
-        append keyed $line "\n"
-    }
-    lindex [exec md5sum << $keyed] 0
-}
-
-# Testbenches of one run start together and trim at the same corner, so
-# the first to need a deck claims it with a lock file holding its process
-# id, and the others wait for its memo. A lock whose process has gone is
-# taken over. Returns 1 when the caller holds the claim and must simulate.
-proc ::liarra::chain::memo_claim {memo {polls 7200}} {
-    file mkdir [file dirname $memo]
-    set lock $memo.lock
-    for {set poll 0} {$poll < $polls} {incr poll} {
-        if {[file exists $memo]} {
-            return 0
-        }
-        if {![catch {open $lock {WRONLY CREAT EXCL}} channel]} {
-            puts $channel [pid]
-            close $channel
-            if {[file exists $memo]} {
-                file delete -- $lock
-                return 0
-            }
-            return 1
-        }
-        if {![catch {string trim [::liarra::read_text $lock "memo lock"]} owner] && [string is integer -strict $owner]
-            && ![file exists /proc/$owner]} {
-            file delete -- $lock
-            continue
-        }
-        after 1000
-    }
-    error "memo: [file tail $lock] still held after $polls polls"
-}
-
-proc ::liarra::chain::memo_read {memo name frequency_name} {
-    variable repeated
-    upvar 1 $frequency_name frequency
-    if {![file readable $memo]} {
-        return 0
-    }
-    set fields [::liarra::read_text $memo memo]
-    if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
-        || ![string is integer -strict [lindex $fields 1]]} {
-        error "memo $memo is not a frequency and a count of repeated runs: '$fields'"
-    }
-    lassign $fields frequency again
-    incr repeated $again
-    puts "$name: [format %.6g $frequency] Hz from the memo [file tail $memo]"
-    return 1
-}
-
-# written whole under a private name and renamed, as testbenches run at once
-proc ::liarra::chain::memo_write {memo frequency again} {
-    file mkdir [file dirname $memo]
-    set part "$memo.[pid]"
-    set channel [open $part w]
-    puts $channel [list [format %.12g $frequency] $again]
-    close $channel
-    file rename -force $part $memo
-}
-
-proc ::liarra::chain::energy {vdd code {coarse 3}} {
+# rates at the fit's temperatures, one rate deck after another, and their
+# fit; expected rates at those temperatures may size the runs
+proc ::liarra::chain::energy {vdd code {coarse 3} {expected {}}} {
     variable temps
-    prefetch $temps $vdd $code $coarse
     set rates {}
-    foreach temp $temps {
-        lappend rates [frequency $temp $vdd $code $coarse]
+    foreach temp $temps index [range [llength $temps]] {
+        lappend rates [frequency $temp $vdd $code $coarse [lindex $expected $index]]
     }
-    ::liarra::arrhenius_fit $temps $rates
+    dict replace [::liarra::arrhenius_fit $temps $rates] rates $rates
 }
 
-# The rate decks of one fit run at once, each in a process of its own that
-# claims its deck and leaves a memo, which frequency then reads. A deck
-# already in the memo or claimed starts no process.
-proc ::liarra::chain::prefetch {temps vdd code coarse} {
+# I_OUT of the core between the ladder and the ring's input diode, at the
+# fit's temperatures and at each code from first to last, from one run of
+# benches/trim.sp. A configuration whose netlist holds the core alone names
+# the ladder's netlist among the includes
+proc ::liarra::chain::trim_currents {vdd {includes {}} {run trim} {first 0} {last 15}} {
     variable root
-    variable frequencies
-    set log [file join $::env(SIGNOFF_DIR) prefetch.log]
-    foreach temp [lrange $temps 1 end] {
-        if {![dict exists $frequencies [list $temp $vdd $code $coarse]]} {
-            exec tclsh [file join $root tcl prefetch.tcl] $temp $vdd $code $coarse >>& $log &
-        }
+    variable temps
+    set setup [list [header 27 $vdd] ".include $::env(SIGNOFF_NETLIST)"]
+    foreach include $includes {
+        lappend setup ".include $include"
     }
+    lappend setup ".include [file join $root benches drive.spice]" ".param code=6 coarse=3" \
+        ".csparam first_code=$first" ".csparam last_code=$last"
+    set codes {}
+    for {set code $first} {$code <= $last} {incr code} {
+        lappend codes $code
+    }
+    ::liarra::trim_currents [run_bench trim [join $setup "\n"] $run] $temps $codes
+}
+
+# the product's trim: the fine code at 1.2 V and COARSE = 3 whose fitted
+# I_OUT energy lies nearest 0.175 eV
+proc ::liarra::chain::trim {{includes {}}} {
+    variable temps
+    set trim [::liarra::trim_nearest $temps [trim_currents 1.2 $includes] 0.175]
+    puts "dc_trim_code = [dict get $trim code]"
+    puts [format "dc_trim_ea_ev = %.5f" [dict get $trim ea_ev]]
+    return $trim
 }
 
 # the code given to signoff with --at code=N, or else the trimmed one
-proc ::liarra::chain::part_code {coarse} {
+proc ::liarra::chain::part_code {{includes {}}} {
     if {[info exists ::env(SIGNOFF_CODE)]} {
-        return [expr {int($::env(SIGNOFF_CODE))}]
+        set code [expr {int($::env(SIGNOFF_CODE))}]
+        puts "fine code given: $code"
+        return $code
     }
-    trimmed_code $coarse
+    dict get [trim $includes] code
 }
 
-# the trimmed code for a command testbench, with its line in the log
-proc ::liarra::chain::trimmed_code {coarse} {
-    set code [dict get [trim $coarse] code]
-    puts "fine code from the trim: $code"
-    return $code
-}
-
-# the one trim: fine code at 1.2 V whose fitted energy is nearest 0.175 eV
-proc ::liarra::chain::trim {{coarse 3}} {
+# the first release's trim, a search on chain rate decks for the code whose
+# fitted rate energy lies nearest 0.175 eV; it runs outside CI, to compare
+proc ::liarra::chain::rate_trim {{coarse 3}} {
     ::liarra::trim_search [list apply {{coarse code} {
         dict get [::liarra::chain::energy 1.2 $code $coarse] ea_ev
     }} $coarse] 0.175
@@ -371,11 +273,11 @@ proc ::liarra::chain::stimulus {path changes} {
     set times [lsort -real -unique [dict keys $changes]]
     set state [dict create]
     set channel [open $path w]
-    puts $channel "* time clk_sys rst_n tick nsel1 nsel0 coarse1 coarse0"
+    puts $channel "* time clk_sys rst_n tick nsel1 nsel0 coarse1 coarse0 follow"
     foreach time $times {
         set state [dict merge $state [dict get $changes $time]]
         set line [format %.9e $time]
-        foreach pin {clk_sys rst_n tick nsel1 nsel0 coarse1 coarse0} {
+        foreach pin {clk_sys rst_n tick nsel1 nsel0 coarse1 coarse0 follow} {
             append line " [dict get $state $pin]s"
         }
         puts $channel $line
@@ -408,7 +310,8 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycl
     # the pins reach the logic as digital states, so they set no analog breakpoints
     set changes [dict create]
     change changes 0 clk_sys 0 rst_n 0 tick 0 nsel1 0 nsel0 0 \
-        coarse1 [expr {($coarse >> 1) & 1}] coarse0 [expr {$coarse & 1}]
+        coarse1 [expr {($coarse >> 1) & 1}] coarse0 [expr {$coarse & 1}] follow 0
+    change changes 1e-6 follow 1
     for {set cycle 0} {$cycle * $sys_period < $stop} {incr cycle} {
         change changes [expr {$cycle * $sys_period}] clk_sys 1
         change changes [expr {($cycle + 0.5) * $sys_period}] clk_sys 0
@@ -440,7 +343,7 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycl
     set body [string map [list @root $root @stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
         @threshold [expr {0.5 * $vdd}] @largest $largest @outputs [join $outputs] @high_outputs [join [lrange $outputs 0 end-40]] \
         @low_outputs [join [lrange $outputs end-39 end]] @stop $stop @name $name \
-        @vdd $vdd @undefined1 [expr {(($coarse >> 1) & 1) * $vdd}] @undefined0 [expr {($coarse & 1) * $vdd}]] {
+        @vdd $vdd @initial1 [expr {($coarse >> 1) & 1}] @initial0 [expr {$coarse & 1}]] {
 .include @stdcells
 .model liarra_logic_model d_cosim simulation="@root/build/logic/liarra_logic_cosim.so"
 .model bench_pins d_source input_file="@name.stim"
@@ -449,17 +352,21 @@ proc ::liarra::chain::intervals {name temp vdd code coarse powers {interval_cycl
 * the logic's first gate loads CLKOUT
 xclock_gate clk_cco clkout vdd 0 sg13g2_buf_1
 
-apins [d_clk_sys d_rst_n d_tick d_nsel1 d_nsel0 d_coarse1 d_coarse0] bench_pins
+apins [d_clk_sys d_rst_n d_tick d_nsel1 d_nsel0 d_coarse1 d_coarse0 d_follow] bench_pins
 abridge [clk_cco] [d_clk_cco] clock_adc
 alogic [d_coarse1 d_coarse0 d_nsel1 d_nsel0 d_rst_n d_tick d_clk_sys d_clk_cco] [@outputs] liarra_logic_model
 
 * the logic's registered setting drives the ladder through a standard-cell
-* buffer; before the logic's first evaluation each pin holds the bench's
-* setting, so the operating point sees no false coarse step
-.model coarse1_dac dac_bridge out_low=0 out_high=@vdd out_undef=@undefined1 t_rise=1n t_fall=1n
-.model coarse0_dac dac_bridge out_low=0 out_high=@vdd out_undef=@undefined0 t_rise=1n t_fall=1n
-acoarse1 [coarse_out1] [coarse_out1_analog] coarse1_dac
-acoarse0 [coarse_out0] [coarse_out0_analog] coarse0_dac
+* buffer. d_cosim holds its outputs at 0 through the operating point and runs
+* the logic first on its first time step, so a latch holds the bench's
+* setting, which coarse_out equals during reset, until d_follow rises at 1 us
+.model coarse1_hold d_dlatch ic=@initial1
+.model coarse0_hold d_dlatch ic=@initial0
+.model coarse_dac dac_bridge out_low=0 out_high=@vdd t_rise=1n t_fall=1n
+ahold1 coarse_out1 d_follow NULL NULL coarse_held1 NULL coarse1_hold
+ahold0 coarse_out0 d_follow NULL NULL coarse_held0 NULL coarse0_hold
+acoarse1 [coarse_held1] [coarse_out1_analog] coarse_dac
+acoarse0 [coarse_held0] [coarse_out0_analog] coarse_dac
 xcoarse_buffer1 ladder_coarse1 coarse_out1_analog vdd 0 sg13g2_buf_1
 xcoarse_buffer0 ladder_coarse0 coarse_out0_analog vdd 0 sg13g2_buf_1
 
@@ -480,7 +387,24 @@ eprvcd d_clk_sys @low_outputs > @name.low.vcd
     set edges [::liarra::rising_edges [dict get $wave time] [dict get $wave v(clkout)] $low $high]
     set changes [dict merge [::liarra::read_vcd [file join $folder $name.vcd]] \
         [::liarra::read_vcd [file join $folder $name.low.vcd]]]
-    analyse $changes $edges $ticks $powers $coarse $interval_cycles
+    set results [analyse $changes $edges $ticks $powers $coarse $interval_cycles]
+    set periods [::liarra::window_periods $edges [dict get [lindex $results 0] from] [dict get [lindex $results end] to]]
+    dict create intervals $results periods $periods
+}
+
+# the ring's period at the start of the counted intervals and at their end;
+# a ring still settling there fails the run before any figure
+proc ::liarra::chain::print_periods {periods} {
+    set start_us [expr {[dict get $periods start] * 1e6}]
+    set end_us [expr {[dict get $periods end] * 1e6}]
+    set change [dict get $periods change_pct]
+    puts [format "ring period %.4f us at the start of the counted intervals, %.4f us at their end" $start_us $end_us]
+    if {$change > 1} {
+        error [format "the ring's period moved %.2f%% over the counted intervals, more than 1%%" $change]
+    }
+    puts [format "period_start_us = %.4f" $start_us]
+    puts [format "period_end_us = %.4f" $end_us]
+    puts [format "period_change_pct = %.3f" $change]
 }
 
 # value of a bus of one-bit signals NAME0, NAME1, ... at a time
@@ -548,6 +472,7 @@ proc ::liarra::chain::analyse {changes edges ticks powers coarse interval_cycles
         set acc_after [bus_value $changes acc 76 [lindex $sys_edges [expr {$update + 66}]]]
         set window [expr {[lindex $sys_edges $window_end] - [lindex $sys_edges $window_start]}]
         lappend results [dict create power $power count $count edges $deck_edges \
+            from [lindex $sys_edges $window_start] to [lindex $sys_edges $window_end] \
             acc_before $acc_before acc_after $acc_after \
             count_error [::liarra::count_error $count $deck_edges] \
             word_error [::liarra::word_error $acc_before $acc_after $count $coarse $power] \

@@ -45,3 +45,29 @@ proc ::liarra::settling_time {edges event tolerance {settled_periods 10}} {
     }
     dict create time [expr {$settled_at - $event}] period $settled
 }
+
+# mean of the first and of the last few periods of an edge train inside the
+# window (from, to], and how far the last lie from the first
+proc ::liarra::window_periods {edges from to {periods 5}} {
+    set inside {}
+    set previous -inf
+    foreach edge $edges {
+        if {![string is double -strict $edge]} {
+            error "window periods: edge '$edge' is not a number"
+        }
+        if {$edge <= $previous} {
+            error "window periods: edges out of order at $edge s"
+        }
+        set previous $edge
+        if {$edge > $from && $edge <= $to} {
+            lappend inside $edge
+        }
+    }
+    set needed [expr {2 * ($periods + 1)}]
+    if {[llength $inside] < $needed} {
+        error "window periods: [llength $inside] edges between $from s and $to s, $needed needed"
+    }
+    set start [expr {([lindex $inside $periods] - [lindex $inside 0]) / double($periods)}]
+    set end [expr {([lindex $inside end] - [lindex $inside end-$periods]) / double($periods)}]
+    dict create start $start end $end change_pct [expr {100.0 * abs($end / $start - 1)}]
+}

@@ -48,3 +48,53 @@ proc ::liarra::trim_measure {measure code tried_name} {
     }
     dict get $tried $code
 }
+
+# rows "trim CODE CELSIUS CURRENT" of the trim deck, as a dict of each code
+# to its currents at the given temperatures; every one must be there, once
+proc ::liarra::trim_currents {output temps codes} {
+    set found [dict create]
+    foreach {-> code celsius current} [regexp -all -inline -line {^trim\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $output] {
+        set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+        if {![string is integer -strict $code] || ![regexp $number $celsius] || ![regexp $number $current]} {
+            error "trim: '$code $celsius $current' is not a code, a temperature and a current"
+        }
+        set key [list [expr {int($code)}] [format %g $celsius]]
+        if {[dict exists $found $key]} {
+            error "trim: two currents at code $code, $celsius C"
+        }
+        dict set found $key $current
+    }
+
+    set currents [dict create]
+    foreach code $codes {
+        set row {}
+        foreach celsius $temps {
+            set key [list $code [format %g $celsius]]
+            if {![dict exists $found $key]} {
+                error "trim: no current at code $code, $celsius C"
+            }
+            if {[dict get $found $key] <= 0} {
+                error "trim: current [dict get $found $key] at code $code, $celsius C is not positive"
+            }
+            lappend row [dict get $found $key]
+        }
+        dict set currents $code $row
+    }
+    return $currents
+}
+
+# the code whose fitted energy lies nearest the target, with every code's fit
+proc ::liarra::trim_nearest {temps currents target} {
+    set fits [dict create]
+    set best {}
+    dict for {code rates} $currents {
+        dict set fits $code [dict replace [::liarra::arrhenius_fit $temps $rates] rates $rates]
+        if {$best eq "" || abs([dict get $fits $code ea_ev] - $target) < abs([dict get $fits $best ea_ev] - $target)} {
+            set best $code
+        }
+    }
+    if {$best eq ""} {
+        error "trim: no code to choose from"
+    }
+    dict create code $best ea_ev [dict get $fits $best ea_ev] fits $fits
+}

@@ -16,8 +16,9 @@ check "the product's interval when cold whatever the rate" {::liarra::chain::int
 check_error "a rate of zero sizes no interval" {::liarra::chain::interval_cycles 27 0} "*not positive*"
 
 set changes {}
-::liarra::chain::change changes 0 clk_sys 0 rst_n 0 tick 0 nsel1 0 nsel0 0 coarse1 1 coarse0 0
+::liarra::chain::change changes 0 clk_sys 0 rst_n 0 tick 0 nsel1 0 nsel0 0 coarse1 1 coarse0 0 follow 0
 ::liarra::chain::change changes 0 clk_sys 1
+::liarra::chain::change changes 1e-6 follow 1
 ::liarra::chain::change changes 1.5e-5 clk_sys 0 rst_n 1
 close [file tempfile path stimulus]
 ::liarra::chain::stimulus $path $changes
@@ -26,21 +27,5 @@ set lines [split [string trim [read $channel]] "\n"]
 close $channel
 file delete $path
 check "one stimulus line a time, changes at the same time merged" {lrange $lines 1 end} \
-    [list "0.000000000e+00 1s 0s 0s 0s 0s 1s 0s" "1.500000000e-05 0s 1s 0s 0s 0s 1s 0s"]
-
-# memo claims between testbenches of one run
-set folder [file join [file dirname [file tempfile scratch]] liarra_memo_[pid]]
-file delete $scratch
-file mkdir $folder
-set memo [file join $folder deck.txt]
-check "a free deck is claimed" {::liarra::chain::memo_claim $memo 2} 1
-check "the claim holds this process id" {string trim [::liarra::read_text $memo.lock lock]} [pid]
-check_error "a live claim is waited for, a count of polls at most" {::liarra::chain::memo_claim $memo 2} "*still held after 2 polls*"
-set channel [open $memo.lock w]
-puts $channel 999999999
-close $channel
-check "a claim of a process that has gone is taken over" {::liarra::chain::memo_claim $memo 2} 1
-file delete $memo.lock
-::liarra::chain::memo_write $memo 1234.5 0
-check "a deck with a memo needs no claim" {::liarra::chain::memo_claim $memo 2} 0
-file delete -force $folder
+    [list "0.000000000e+00 1s 0s 0s 0s 0s 1s 0s 0s" "1.000000000e-06 1s 0s 0s 0s 0s 1s 0s 1s" \
+        "1.500000000e-05 0s 1s 0s 0s 0s 1s 0s 1s"]

@@ -1,0 +1,2 @@
+set top_is_subckt 1
+set undo_type memory

@@ -68,6 +68,8 @@ The test command that CI runs is `make -j4 check`. It builds every netlist, the 
 | `make typ` | whole circuit at the typical corner after the trim, one interval of about 200 counts at n = 4 |
 | `make rate CORNER=ss VDD=1.08 TEMP=-40 CODE=7` | one rate point of the analog chain |
 | `make arrhenius CODE=7` | activation-energy fit over -40, 0, 27 and 85 °C; without CODE the trim picks the code |
+| `make coarse CORNER=ss` | rate energy at COARSE 0, 1 and 2 at the code trimmed at COARSE = 3, against 4/7, 5/7 and 6/7 of the COARSE = 3 energy |
+| `make chain-trim CORNER=tt` | the first release's trim, a search on the chain's rate decks, against the DC trim, outside CI |
 | `make mc CORNER=ss VDD=1.08` | rate spread at 27 °C over 30 fixed-seed mismatch samples |
 | `make interval CORNER=tt TEMP=27` | whole circuit over the product's 40 ms interval at one temperature, outside CI (up to two hours at 85 °C) |
 | `make idd CORNER=tt TEMP=27` | supply current, the analog chain on transistors with the logic's cell charges and one interval's toggles |
@@ -89,7 +91,7 @@ CORNER is one of tt, ss and ff. CODE is a fine code from 0 to 15. VDD and TEMP m
 
 ## Operation
 
-The bench supplies IREF (100 nA from VDD), clk_sys (32.768 kHz) and the interval tick (40 ms). The ladder holds its pMOS head current at every coarse setting and sets ΔV = V_G2 - V_G1 by the fine tap, each code 4% above the one below, with code 6 nominal. The fine code is chosen once for each process corner at 1.2 V, as the code whose fitted energy over -40, 0, 27 and 85 °C lies nearest 0.175 eV (procedure `::liarra::chain::trim`).
+The bench supplies IREF (100 nA from VDD), clk_sys (32.768 kHz) and the interval tick (40 ms). The ladder holds its pMOS head current at every coarse setting and sets ΔV = V_G2 - V_G1 by the fine tap, each code 4% above the one below, with code 6 nominal. The fine code is chosen once for each process corner at 1.2 V and COARSE = 3, as the code whose fitted I_OUT energy over -40, 0, 27 and 85 °C lies nearest 0.175 eV (procedure `::liarra::chain::trim`). The trim sweeps the temperature at each fine code in one DC run of the ladder and the core with the ring's input diode as the load (`benches/trim.sp`), and each chain testbench trims on its own in about 10 s before it judges that code on the ring's rate.
 
 The logic samples its Gray counter through a two-flop synchroniser on every clk_sys edge. Each synchronised tick closes an interval. The count updates on the clk_sys edge E and covers the CCO edges in (E_prev - 2 T_sys, E - 2 T_sys]. It saturates at 65535. The count is shifted right by 3 - COARSE bits, raised to n by a serial shift-and-add multiplier, and added into the saturating 76-bit accumulator, which is updated 1, 17 or 49 cycles after E for n = 1, 2 or 4. A tick during a burst sets overrun and is otherwise ignored.
 
@@ -120,7 +122,7 @@ A typical trimmed part at 27 °C counts about 1200 edges in 40 ms at COARSE = 3 
 | `logic/` | Yosys script onto sg13g2_stdcell, the Verilator build, the stock flow's configuration, make rules |
 | `layout/` | Magic script of liarra_core, its make rules, the layout picture script |
 | `benches/` | ngspice testbenches and the Tcl command testbenches |
-| `tcl/` | Arrhenius fit, trim search, waveform readers, error figures |
+| `tcl/` | Arrhenius fit, DC trim and trim search, waveform readers, error figures |
 | `tests/` | tests of the Tcl code, logic tests, block testbench checks |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | datasheet and its plots, design-review table, design failures, crossings, mismatch table, drawn core, results script |
