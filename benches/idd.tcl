@@ -22,7 +22,7 @@ set spef [file join $root build flow results ihp-sg13g2 liarra_logic base 6_fina
 set temp $env(SIGNOFF_TEMP)
 set vdd $env(SIGNOFF_VDD)
 set coarse 3
-set code [::liarra::chain::part_code $coarse]
+set code [::liarra::chain::part_code]
 set folder $env(SIGNOFF_DIR)
 
 # one interval of the product at n = 4
