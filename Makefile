@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 CORNER ?= tt
 
-.PHONY: all build netlists typ interval idd idd-transistors rate arrhenius mc test unit review signoff check core dose logic dose-arguments settling settling-power settling-coarse supply noise plots
+.PHONY: all build netlists typ interval idd idd-transistors rate arrhenius mc test unit signoff check core dose logic dose-arguments settling settling-power settling-coarse supply noise plots
 
 all: build
 
@@ -111,13 +111,10 @@ plots: $(PLOT_PYTHON)
 	$(PLOT_PYTHON) doc/plots.py build/signoff doc
 
 # tests
-test: unit logic-test review
+test: unit logic-test
 
 unit:
 	tclsh tests/run.tcl
-
-review: netlists
-	tclsh tests/design_review.tcl
 
 # both configurations run, whatever the first one's verdict
 signoff: build

@@ -22,8 +22,8 @@ proc currents {vdd code} {
 
 vsupply vdd 0 {vdd}
 xdrive iref coarse1 coarse0 fine3 fine2 fine1 fine0 vdd 0 liarra_drive coarse=3 fine=@code
-xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 itail vdd 0 liarra_ladder
-xcore vg1 vg2 itail iout vdd 0 liarra_core
+xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 vcas itail vdd 0 liarra_ladder
+xcore vg1 vg2 vcas itail iout vdd 0 liarra_core
 
 * ring oscillator input diode as the load
 vout iout iin 0

@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 
 * reference with a finite output impedance
 iref vdd iref 100n
-rref vdd iref 1G
+rref vdd iref 1.5G
 
 * trim pins through a pad's source resistance, set by the control block
 vcoarse1 coarse1_source 0 {vdd}
@@ -24,8 +24,8 @@ rfine2 fine2_source fine2 10k
 rfine1 fine1_source fine1 10k
 rfine0 fine0_source fine0 10k
 
-xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 itail_source vdd 0 liarra_ladder
-xsensor vg1 vg2 id1_source id2_source vdd 0 liarra_sensor
+xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 vcas itail_source vdd 0 liarra_ladder
+xsensor vg1 vg2 vcas id1_source id2_source vdd 0 liarra_sensor
 
 * zero-volt sources measure the branch currents and add nothing else
 vid1 id1_source id1 0

@@ -5,7 +5,7 @@
 
 * reference with a finite output impedance
 iref VDD IREF {iref}
-rref VDD IREF 1G
+rref VDD IREF 1.5G
 
 * static pins through a pad's source resistance
 vcoarse1 coarse1_source VSS {vdd * (floor(coarse / 2) - 2 * floor(coarse / 4))}

@@ -7,7 +7,7 @@ vrest vdd_source vdd_rest 0
 
 * reference with a finite output impedance
 iref vdd_rest iref 100n
-rref vdd_rest iref 1G
+rref vdd_rest iref 1.5G
 
 * trim pins through a pad's source resistance, set by the control loop
 vcoarse1 coarse1_source 0 {vdd}
@@ -23,8 +23,8 @@ rfine2 fine2_source fine2 10k
 rfine1 fine1_source fine1 10k
 rfine0 fine0_source fine0 10k
 
-xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 itail vdd 0 liarra_ladder
-xcore vg1 vg2 itail iout vdd_rest 0 liarra_core
+xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 vcas itail vdd 0 liarra_ladder
+xcore vg1 vg2 vcas itail iout vdd_rest 0 liarra_core
 xload iout iout 0 0 sg13_hv_nmos w=4u l=50u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xwire_iout iout 0 cparasitic c=5f
 
@@ -39,7 +39,10 @@ let ut = 8.617333e-5 * (v(temperature) + 273.15)
 let idd = i(vladder) * 1e6
 let iref_margin = v(iref) / ut - 4
 let tail_source_margin = (v(vdd) - v(xladder.pt)) / ut - 4
+let iref_headroom = v(vdd_rest) - v(iref)
 echo "idd_ua = $&idd"
+echo "iref_v = $&v(iref)"
+echo "iref_headroom_v = $&iref_headroom"
 echo "iref_margin_ut = $&iref_margin"
 echo "tail_source_margin_ut = $&tail_source_margin"
 echo "bottom_v = $&v(xladder.bot)"

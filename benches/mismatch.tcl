@@ -69,7 +69,7 @@ proc mismatch_group {name cell gate} {
         }
     }
     switch -regexp -- $gate {
-        {(^|_)vg[12]$} { return sensor }
+        {(^|_)(vg[12]|vcas)$} { return sensor }
         {(^|_)(id[12]|vdd)$} { return loop }
         {(^|_)itail$} { return tail }
         {(^|_)od$} { return output }
@@ -133,8 +133,8 @@ set deck [string map [list @header [::liarra::chain::header $env(SIGNOFF_TEMP) $
 
 vsupply vdd 0 {vdd}
 xdrive iref coarse1 coarse0 fine3 fine2 fine1 fine0 vdd 0 liarra_drive coarse=3 fine=6
-xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 itail vdd 0 liarra_ladder
-xcore vg1 vg2 itail iout vdd 0 liarra_core
+xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 vcas itail vdd 0 liarra_ladder
+xcore vg1 vg2 vcas itail iout vdd 0 liarra_core
 vmid mid 0 {vdd / 2}
 @stub
 .control

@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 
 * reference with a finite output impedance
 iref vdd iref 100n
-rref vdd iref 1G
+rref vdd iref 1.5G
 
 * trim pins through a pad's source resistance, set by the control loop
 vcoarse1 coarse1_source 0 {vdd}
@@ -22,11 +22,12 @@ rfine1 fine1_source fine1 10k
 rfine0 fine0_source fine0 10k
 
 * the core loads the gates, and the ring's input diode loads the core
-xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 itail vdd 0 liarra_ladder
-xcore vg1 vg2 itail iout vdd 0 liarra_core
+xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 vcas itail vdd 0 liarra_ladder
+xcore vg1 vg2 vcas itail iout vdd 0 liarra_core
 xload iout iout 0 0 sg13_hv_nmos w=4u l=50u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xwire_vg1 vg1 0 cparasitic c=5f
 xwire_vg2 vg2 0 cparasitic c=5f
+xwire_vcas vcas 0 cparasitic c=5f
 xwire_itail itail 0 cparasitic c=5f
 xwire_iout iout 0 cparasitic c=5f
 

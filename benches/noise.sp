@@ -9,12 +9,13 @@ xdrive iref coarse1 coarse0 fine3 fine2 fine1 fine0 vdd 0 liarra_drive coarse=3 
 ven en_source 0 0
 ren en_source en 10k
 
-xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 itail vdd 0 liarra_ladder
-xcore vg1 vg2 itail iout vdd 0 liarra_core
+xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 vcas itail vdd 0 liarra_ladder
+xcore vg1 vg2 vcas itail iout vdd 0 liarra_core
 vprobe iout iin 0
 xcco iin en clkout vdd 0 liarra_cco
 xwire_vg1 vg1 0 cparasitic c=5f
 xwire_vg2 vg2 0 cparasitic c=5f
+xwire_vcas vcas 0 cparasitic c=5f
 xwire_itail itail 0 cparasitic c=5f
 xwire_iout iout 0 cparasitic c=5f
 xwire_en en 0 cparasitic c=10f

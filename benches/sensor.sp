@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 
 * reference with a finite output impedance
 iref vdd iref 100n
-rref vdd iref 1G
+rref vdd iref 1.5G
 
 * trim pins through a pad's source resistance, set by the control block
 vcoarse1 coarse1_source 0 {vdd}
@@ -24,8 +24,8 @@ rfine2 fine2_source fine2 10k
 rfine1 fine1_source fine1 10k
 rfine0 fine0_source fine0 10k
 
-xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 itail_source vdd 0 liarra_ladder
-xsensor vg1 vg2 id1_source id2_source vdd 0 liarra_sensor
+xladder iref coarse1 coarse0 fine3 fine2 fine1 fine0 vg1 vg2 vcas itail_source vdd 0 liarra_ladder
+xsensor vg1 vg2 vcas id1_source id2_source vdd 0 liarra_sensor
 
 * zero-volt sources measure the branch currents and add nothing else
 vid1 id1_source id1 0
@@ -88,5 +88,38 @@ echo "id1_trim_na = $&id1_na"
 echo "id2_trim_na = $&id2_na"
 echo "id_ratio_trim = $&ratio"
 echo "head_vsg_ut = $&head_vsg"
+
+* drain voltages that the cascodes hold
+let vsd1_margin = (v(vdd) - v(xsensor.s1)) / ut - 4
+let vsd2_margin = (v(vdd) - v(xsensor.s2)) / ut - 4
+let mc1_margin = (v(xsensor.s1) - v(id1)) / ut - 4
+let mc2_margin = (v(xsensor.s2) - v(id2)) / ut - 4
+let vdg = v(vg2) - v(xsensor.s2)
+echo "vsd1_margin_ut = $&vsd1_margin"
+echo "vsd2_margin_ut = $&vsd2_margin"
+echo "mc1_margin_ut = $&mc1_margin"
+echo "mc2_margin_ut = $&mc2_margin"
+echo "vdg2_v = $&vdg"
+
+* sensor 2's channel current against everything else that reaches the
+* divider from its node: junction, gate-edge and gate currents of MS2 and MC2
+let channel2 = @n.xsensor.xms2.nsg13_lv_pmos[ids]
+let leakage = abs(i(vid2) - channel2)
+let leakage_ratio = channel2 / leakage
+let leakage_pa = leakage * 1e12
+echo "leakage2_pa = $&leakage_pa"
+echo "leakage_ratio = $&leakage_ratio"
+
+* inversion coefficient of sensor 1 from the two sensors' gm/I_D. EKV gives
+* gm/I_D = G(IC)/(n U_T), sensor 2 runs I_D1/ratio deep in weak inversion,
+* and each slope factor n comes from its own gmb/gm, so IC = r (r - 1) with
+* r = (gm/I_D)_2 n_2 / ((gm/I_D)_1 n_1)
+let efficiency1 = @n.xsensor.xms1.nsg13_lv_pmos[gm] / @n.xsensor.xms1.nsg13_lv_pmos[ids]
+let efficiency2 = @n.xsensor.xms2.nsg13_lv_pmos[gm] / @n.xsensor.xms2.nsg13_lv_pmos[ids]
+let n1 = 1 + @n.xsensor.xms1.nsg13_lv_pmos[gmb] / @n.xsensor.xms1.nsg13_lv_pmos[gm]
+let n2 = 1 + @n.xsensor.xms2.nsg13_lv_pmos[gmb] / @n.xsensor.xms2.nsg13_lv_pmos[gm]
+let r = efficiency2 * n2 / (efficiency1 * n1)
+let ic1 = r * (r - 1)
+echo "ic1 = $&ic1"
 .endc
 .end

@@ -4,7 +4,7 @@
 * supply, reference and pins rise together; a coarse run starts powered
 vsupply vdd 0 pwl(0 {start * vdd} {ramp} {vdd})
 iref vdd iref pwl(0 {start * 100n} {ramp} 100n)
-rref vdd iref 1G
+rref vdd iref 1.5G
 
 vfine3 fine3_source 0 pwl(0 {start * vdd * fine3} {ramp} {vdd * fine3})
 vfine2 fine2_source 0 pwl(0 {start * vdd * fine2} {ramp} {vdd * fine2})

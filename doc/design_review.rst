@@ -17,13 +17,13 @@ The architecture was reviewed once before any design work, by reading and hand c
      - Weak-inversion diodes on long lv nMOS are not saturated. At 27 °C tt M1 sits near 2.4 U_T, so I_OUT comes out 9% low, and at 85 °C it falls to a third of the law.
      - serious
      - The divider's diodes and loop devices are high-threshold devices, and every weak-inversion diode keeps V_DS of at least 4 U_T at 85 °C ff.
-     - Divider testbench (V_DS margins at 27 °C tt and 85 °C ff) in ``make test``; rows ea and ea_departure at every corner.
+     - Divider testbench, whose V_DS margins are rows at tt, ss and ff; rows ea and ea_departure at every corner.
      - yes
    * - O2
      - The ladder head cannot hold sensor 2's current density when hot. At 85 °C ff the head needs a negative V_SG, so I_D2 rises about five times and M4 leaves weak inversion.
      - moderate
      - I_D2 is about 0.35 nA at 27 °C tt, and the divider is sized for the I_D2 range that the sensor testbench measures at 85 °C ff and -40 °C ss.
-     - Sensor testbench (I_D1 and I_D2 at three corners) in ``make test``; row ea.
+     - Sensor testbench, whose I_D1 and I_D2 are rows at tt, ss and ff; row ea.
      - yes
    * - L1
      - Signed error figures pass when the logic counts or computes too little. n = 2 in place of 4 gives -1.7e14 and passes max 0, and a CLKOUT that never reaches the logic gives -3600.
@@ -65,7 +65,7 @@ The architecture was reviewed once before any design work, by reading and hand c
      - The CCO buffer's crowbar current is eight times its budget, because a starved stage gives edges of about 6.7 µs into the first unstarved gate.
      - moderate
      - The buffer snaps with positive feedback, so the first unstarved gate sees edges of 100 ns or less.
-     - CCO testbench (buffer supply current and edge time) in ``make test``; row idd.
+     - CCO testbench, whose buffer supply current and edge time are rows at tt, ss and ff; row idd.
      - yes
    * - B4
      - The trim range does not cover the slope factor's spread. Additive 4% steps reach 1.36 of nominal ΔV, and 1.43 is needed.
@@ -123,7 +123,7 @@ The whole chain was reviewed once more after it first ran, from its netlists, wa
      - At COARSE = 0, V_X sat 0.53 U_T above the tail mirror's 4 U_T at tt, and the law error reached -3.9% at tt and -5.4% at ff.
      - moderate
      - Every weak-inversion device keeps V_DS ≥ 4 U_T at every coarse setting and corner. The least V_X margin is 0.5 U_T at tt, COARSE = 0. The law error at COARSE = 0 is mostly M3's share of the tail, a near-constant factor.
-     - Divider testbench, margins at COARSE = 0 to 3 at tt, ss and ff in ``make test``; Arrhenius testbench at COARSE = 0 to 2 among the crossings.
+     - Divider testbench, margins at COARSE = 0 to 3 as rows at tt, ss and ff; Arrhenius testbench at COARSE = 0 to 2 among the crossings.
      - yes
    * - C6
      - The rate follows the supply (29.18 kHz at 1.08 V against 25.53 kHz at 1.2 V, tt, 27 °C), so a drifting rail looks like a warmer part.

@@ -38,14 +38,17 @@ T {VG1} 95 4 0 1 0.15 0.15 {}
 B 5 117.5 27.5 122.5 32.5 {name=VG2 dir=out}
 L 4 120 30 100 30 {}
 T {VG2} 95 24 0 1 0.15 0.15 {}
-B 5 117.5 47.5 122.5 52.5 {name=ITAIL dir=out}
+B 5 117.5 47.5 122.5 52.5 {name=VCAS dir=out}
 L 4 120 50 100 50 {}
-T {ITAIL} 95 44 0 1 0.15 0.15 {}
-B 5 117.5 67.5 122.5 72.5 {name=VDD dir=inout}
+T {VCAS} 95 44 0 1 0.15 0.15 {}
+B 5 117.5 67.5 122.5 72.5 {name=ITAIL dir=out}
 L 4 120 70 100 70 {}
-T {VDD} 95 64 0 1 0.15 0.15 {}
-B 5 117.5 87.5 122.5 92.5 {name=VSS dir=inout}
+T {ITAIL} 95 64 0 1 0.15 0.15 {}
+B 5 117.5 87.5 122.5 92.5 {name=VDD dir=inout}
 L 4 120 90 100 90 {}
-T {VSS} 95 84 0 1 0.15 0.15 {}
+T {VDD} 95 84 0 1 0.15 0.15 {}
+B 5 117.5 107.5 122.5 112.5 {name=VSS dir=inout}
+L 4 120 110 100 110 {}
+T {VSS} 95 104 0 1 0.15 0.15 {}
 T {@symname} 0 155 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -30 0 0 0.2 0.2 {hcenter=true}

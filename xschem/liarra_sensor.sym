@@ -17,6 +17,9 @@ T {VG1} -95 4 0 0 0.15 0.15 {}
 B 5 -122.5 27.5 -117.5 32.5 {name=VG2 dir=in}
 L 4 -120 30 -100 30 {}
 T {VG2} -95 24 0 0 0.15 0.15 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=VCAS dir=in}
+L 4 -120 50 -100 50 {}
+T {VCAS} -95 44 0 0 0.15 0.15 {}
 B 5 117.5 7.5 122.5 12.5 {name=ID1 dir=out}
 L 4 120 10 100 10 {}
 T {ID1} 95 4 0 1 0.15 0.15 {}

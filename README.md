@@ -56,7 +56,7 @@ The tools are the ones on the chip design machine: ngspice 45, xschem, Verilator
 
 ```
 make typ     # whole circuit at tt, 1.2 V, 27 °C: CCO frequency and accumulator word after one interval
-make test    # measurement code tests, logic tests in Icarus, design-review block testbenches
+make test    # measurement code tests and logic tests in Icarus
 ```
 
 The test command that CI runs is `make -j4 check`. It builds every netlist, the logic's simulation views, the routed logic and the drawn core with its extraction from source, runs `make test`, runs `signoff run` whole on `signoff/liarra.toml` and on `signoff/liarra_core.toml`, and prints `signoff/pending`.
@@ -72,7 +72,7 @@ The test command that CI runs is `make -j4 check`. It builds every netlist, the 
 | `make interval CORNER=tt TEMP=27` | whole circuit over the product's 40 ms interval at one temperature, outside CI (up to two hours at 85 °C) |
 | `make idd CORNER=tt TEMP=27` | supply current, the analog chain on transistors with the logic's cell charges and one interval's toggles |
 | `make idd-transistors` | the logic's idle, CCO and burst windows with the whole netlist on transistors, outside CI (about 35 minutes) |
-| `make test` | tests of the measurement code, Icarus logic tests, design-review block testbenches (divider margins at every coarse setting) |
+| `make test` | tests of the measurement code and Icarus logic tests; the block margins are rows of `signoff run` |
 | `make signoff` | `signoff run` on both configurations, then the pending list |
 | `make core` | draws liarra_core, runs the kit's KLayout DRC on it, then `signoff run` on `signoff/liarra_core.toml` |
 | `make core-picture` | redraws `doc/liarra_core_layout.png` from the core's GDS |
@@ -121,6 +121,6 @@ A typical trimmed part at 27 °C counts about 1200 edges in 40 ms at COARSE = 3 
 | `layout/` | Magic script of liarra_core, its make rules, the layout picture script |
 | `benches/` | ngspice testbenches and the Tcl command testbenches |
 | `tcl/` | Arrhenius fit, trim search, waveform readers, error figures |
-| `tests/` | tests of the Tcl code, logic tests, block testbench checks |
+| `tests/` | tests of the Tcl code and logic tests |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | datasheet and its plots, design-review table, design failures, crossings, mismatch table, drawn core, results script |
