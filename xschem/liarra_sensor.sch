@@ -18,7 +18,7 @@ C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=VDD}
 N -400 200 -340 200 {lab=VDD}
 C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=VSS}
 N -400 240 -340 240 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MS1 w=40u l=0.55u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=7.6p ad=7.6p ps=41.52u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MS1 w=24u l=0.9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=6.36p ad=4.56p ps=38.12u pd=25.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 -30 20 -50 {lab=VDD}
 C {devices/lab_pin.sym} 20 -50 0 0 {name=l1 sig_type=std_logic lab=VDD}
 N -20 0 -40 0 {lab=VG1}
@@ -27,8 +27,8 @@ N 20 30 20 50 {lab=S1}
 C {devices/lab_pin.sym} 20 50 0 0 {name=l3 sig_type=std_logic lab=S1}
 N 20 0 40 0 {lab=VDD}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {MS1, MS2: S=73 for IC <= 0.05 cold (ss, -40 C, COARSE=3), 22 um2 each, 10 um fingers, short L for less drain edge (leakage)} 90 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MS2 w=40u l=0.55u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=7.6p ad=7.6p ps=41.52u pd=41.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {MS1, MS2: 4 fingers of 6/0.9, twice the W/L of the first release at the same I_D2, so the cold density halves. 21.6 um2 each for 0.67 mV sigma of dV_T} 90 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MS2 w=24u l=0.9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=6.36p ad=4.56p ps=38.12u pd=25.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 540 -30 540 -50 {lab=VDD}
 C {devices/lab_pin.sym} 540 -50 0 0 {name=l5 sig_type=std_logic lab=VDD}
 N 500 0 480 0 {lab=VG2}
