@@ -161,3 +161,85 @@ The whole chain was reviewed once more after it first ran, from its netlists, wa
      - liarra_logic registers COARSE at the tick that opens an interval and drives the ladder from that register, so the ladder and the shift always use the same setting.
      - Logic testbench cases with COARSE and nsel changed just before and just after a tick (row logic_bench).
      - yes
+
+Review of the first release
+---------------------------
+
+The first release was reviewed once after it signed off, from how each figure is obtained and judged, from the circuits, the drawn core and the testbenches by hand calculation, and from the ring's waveforms of the whole-circuit and start-up runs period by period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 18 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - F1
+     - The chain's frequency memo was never cleared, was keyed without the compiled models or the Tcl that reads frequencies, and its prefetch ran ngspice behind signoff's back (20 ngspice on 8 cores in CI).
+     - serious
+     - No memo, lock file or background process. Each testbench trims on its own from one DC temperature sweep of I_OUT a fine code, with the extracted core and the ring's input diode, and the chain's fit judges that code.
+     - No file of tcl/, benches/ or the Makefile names a memo or prefetch; CI's wall and CPU time in the README.
+     - yes
+   * - F2
+     - idd ran at fine code 6 at every corner, without the routed wiring, averaged each cell's leakage over its states, and only printed its unattributed and substituted toggles.
+     - moderate
+     - idd runs at the trimmed code. Its dynamic term is OpenSTA's report_power over the interval's dump with the routed SPEF, and it fails unless every pin takes its activity from the dump. Each cell's leakage at the row's corner is weighted by its time in each state.
+     - Rows idd and idd_hot; the comparison with the first release's cell deck at tt in the design failures.
+     - yes
+   * - F3
+     - The design-review script read margins from the log of a voided run, so a misspelt source in the divider testbench passed all 20 checks of a corner.
+     - serious
+     - The divider, sensor, ladder and ring margins are the project's own rows on those testbenches, and the script is gone.
+     - Rows divider_*, sensor_*, ladder_* and cco_* at tt, ss and ff.
+     - yes
+   * - F4
+     - ``make dose`` ran the model before the build and ignored its exit status.
+     - moderate
+     - ``make dose`` checks its arguments, builds, and fails on a failed simulation.
+     - ``make dose`` after a schematic edit.
+     - yes
+   * - F5
+     - The ring's input diode fault ran only with ``--release``, the Gray-counter fault was caught by the project's own command, and the README's source labels were typed in.
+     - moderate
+     - The diode fault is caught by the rate spread estimate of the mismatch testbench in CI. The Gray-counter fault fails logic_reset. Each row's source comes from what its testbench says it measured and from the netlists of the cells it simulated.
+     - The faults check of CI; the README's table of results.
+     - yes
+   * - F6
+     - The logic's outputs are 0 at the operating point, so every whole-circuit run started at COARSE = 0 and counted during the ring's settling (7.5 µs against 37.16 µs at tt, 27 °C).
+     - serious
+     - The ladder's COARSE holds the pin's value from the operating point on, and each whole-circuit run prints the ring's period at both ends of its counted interval and fails where they differ by more than 1%.
+     - Rows whole_settled, whole_settled_cold and modes_settled; interval_counts, function and function_count at tt, ss and ff.
+     - yes
+   * - A1
+     - The count follows the supply. The n = 4 step changes about 2.97 times from 1.08 V to 1.32 V, about 12 K of equivalent temperature at 0.7 eV.
+     - serious
+     - A ratiometric window counted on a reference ring fed from a copy of I_REF (architecture, section "Ratiometric window").
+     - The count's supply coefficient rows of the next part of the second release, not built yet.
+     - no
+   * - A2
+     - Sensor 2's thin-oxide drain saw about 1 V from its gate at 85 °C ff, and its leakage was 8% to 12% of I_D2.
+     - serious
+     - Matched hv pMOS cascodes on both sensor drains, biased from a copy of the ladder current, hold each sensor's V_SD near 0.15 V.
+     - Row sensor_leakage at 85 °C, tt and ff, with V_DG printed; it stays open in the pending list after three recorded attempts.
+     - yes
+   * - A3
+     - MS1's fingers ended the sensor pair's diffusion run while MS2's were inside it, and the M1 and M4 stacks had the same asymmetry.
+     - moderate
+     - Every run of shared diffusion in the core ends in dummy gates on the same diffusion, drawn in the schematic too.
+     - LVS of the redrawn core, its layout fault and row core_ea.
+     - yes
+   * - A4
+     - At ss the lower COARSE settings read +1.9%, +4.6% and +8.0% above 6/7, 5/7 and 4/7 of the COARSE = 3 energy, from sensor 1's inversion level when cold.
+     - moderate
+     - The sensor's W/L is doubled at the same I_D2, which halves its cold current density.
+     - Rows coarse2_scaling, coarse1_scaling and coarse0_scaling at tt, ss and ff.
+     - yes
+   * - A5
+     - The reference input was driven by an ideal source with 1 GΩ and unlimited compliance, and no testbench printed its headroom.
+     - moderate
+     - The ladder testbench prints the IREF node and the drive's headroom at ss, -40 °C, 1.08 V, and the bench source has 1.5 GΩ.
+     - Rows ladder_iref_diode and ladder_iref_headroom; the compliance row of the on-chip reference, not built yet.
+     - yes

@@ -1,6 +1,6 @@
 # sizes: finger width (um), length (um), fingers
 array set size {
-    MS  {10 0.55 4}
+    MS  {6 0.9 4}
     MC  {7.8 1 2}
     M1  {4 1 13}
     M4  {4 1 6}
