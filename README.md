@@ -7,7 +7,7 @@ Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents i
 ```
            IREF    COARSE[1:0] FINE[3:0]                      EN
              |          |         |                            |
-        +----v----------v---------v---+   VG1, VG2   +------+  |  +-----+ CLKOUT  +-------------+
+        +----v----------v---------v---+ VG1,VG2,VCAS +------+  |  +-----+ CLKOUT  +-------------+
         | liarra_ladder               |------------->|sensor|  +->| CCO |-------->| liarra_logic|--> acc[75:0]
         | IREF mirrors, pMOS head,    |   ITAIL      |  +   | IOUT|     | clk_cco |  Gray count, |--> count[15:0]
         | rhigh taps, tap multiplexer |------------->|divider|---->|     |         |  power, acc  |--> saturated
@@ -72,7 +72,7 @@ The test command that CI runs is `make -j4 check`. It builds every netlist, the 
 | `make chain-trim CORNER=tt` | the first release's trim, a search on the chain's rate decks, against the DC trim, outside CI |
 | `make mc CORNER=ss VDD=1.08` | rate spread at 27 °C over 30 fixed-seed mismatch samples |
 | `make interval CORNER=tt TEMP=27` | whole circuit over the product's 40 ms interval at one temperature, outside CI (up to two hours at 85 °C) |
-| `make idd CORNER=tt TEMP=27` | supply current, the analog chain on transistors with the logic's cell charges and one interval's toggles |
+| `make idd CORNER=tt TEMP=27` | supply current at the trimmed code: the analog chain on transistors, the routed logic's dynamic power from OpenSTA over one interval's dump, and each cell's leakage by its time in each state |
 | `make idd-transistors` | the logic's idle, CCO and burst windows with the whole netlist on transistors, outside CI (about 35 minutes) |
 | `make test` | tests of the measurement code and Icarus logic tests; the block margins are rows of `signoff run` |
 | `make signoff` | `signoff run` on both configurations, then the pending list |
