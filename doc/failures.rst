@@ -67,7 +67,7 @@ Run time of the interval testbenches
 
 The whole circuit with d_cosim costs about 1.6 s of CPU a CCO period, about 400 time points a period at tt, 27 °C (whole deck at code 7 with a 10-cycle interval, schematic, 160.7 s for 3.75 ms). The product's 40 ms interval is about 1,100 periods at 27 °C and 3,500 at 85 °C, beyond the 30-minute limit of the whole testbench. The whole testbench therefore runs the 40 ms interval (1311 clk_sys cycles) only below 0 °C, where interval_counts is judged, and an interval of about 200 counts above (219 cycles at 27 °C, 74 at 85 °C). ``make interval`` runs the 40 ms interval at one corner and temperature outside CI. The bench's clk_sys, tick, rst_n, nsel and COARSE reach the logic as digital states from a d_source file, which removed 7% of the time points and 2% of the CPU time (157.0 s for the same deck). The modes testbench keeps three intervals of 72 cycles. With trtol = 0.2 a period costs about 2.2 s and 650 to 700 time points. The whole testbench then took 12 minutes at tt, 27 °C (trim 138 s, 219-cycle interval 567 s, 171 counts) and at ss, -40 °C (trim 300 s, 40 ms interval 405 s, 166 counts), and 20 minutes for the tt corner with its -40 °C point (144 counts), each with count_error and word_error of 0 and no repeated run (signoff sim, schematic). The ff corner at 85 °C then took 27 minutes (trim 6 minutes, 74-cycle interval 21 minutes, 180 counts at 79.7 kHz), close to its 30-minute limit, and modes took 17 minutes at tt (signoff sim, extracted core). Two changes shortened both. The first tick now comes six expected CCO periods after reset, at least 12 clk_sys cycles, in place of a fixed 40 cycles that only the cold runs need, and the ring is disabled four cycles after the last tick, once the last count's window has closed, because the burst that follows needs clk_sys alone. Modes then took 12.8 minutes at tt and the whole testbench 12.8 minutes at tt, -40 °C (194 counts), with count_error and word_error of 0 (signoff sim, extracted core).
 
-The trim runs the same rate decks in the Arrhenius, whole and modes testbenches of one corner. Each frequency is therefore kept in build/memo under the MD5 of its deck, in which every included file stands as the MD5 of its own text, and a testbench that finds its deck there does not run it again but counts the memo's repeated runs as its own. The kit's compiled device models are not part of the key. The rate testbench's transient is 1 ms instead of 3 ms, about 25 periods at ss, 1.08 V, 27 °C, where the spread is judged.
+The trim then ran the same rate decks in the Arrhenius, whole and modes testbenches of one corner, and a memo of chain frequencies was added to share them. It has since been removed (see "Trim from one DC sweep"). The rate testbench's transient is 1 ms instead of 3 ms, about 25 periods at ss, 1.08 V, 27 °C, where the spread is judged.
 
 Standard-cell logic in ngspice
 ------------------------------
@@ -201,9 +201,106 @@ The logic's windows on transistors (``make idd-transistors``, deck ``benches/idd
 Trims repeated by every testbench of a run
 ------------------------------------------
 
-Every chain testbench of one corner trims the part with the same rate decks, and testbenches start together, so the memo of chain frequencies rarely held a deck when the next testbench needed it. Decks of one corner at two temperatures never matched at all, because the sign-off header's title names the temperature, so the chain now leaves the header's comment lines out. The first to need a deck now claims it with a lock file beside its memo, and the others wait for the memo, polling once a second for at most 7200 polls. A lock whose process has gone is taken over. In a test of two supply runs started together at tt, 50 °C, the second took all eight trim decks and the five supply decks from the memo.
+Every chain testbench of one corner trimmed the part with the same rate decks, and testbenches start together, so the memo of chain frequencies rarely held a deck when the next testbench needed it. Decks of one corner at two temperatures never matched at all, because the sign-off header's title names the temperature, so the chain left the header's comment lines out. The first to need a deck then claimed it with a lock file beside its memo, and the others waited for the memo, polling once a second for at most 7200 polls. In a test of two supply runs started together at tt, 50 °C, the second took all eight trim decks and the five supply decks from the memo. The memo, its locks and the background runs that filled it were later removed (see "Trim from one DC sweep").
 
 CI over its 30 minutes with the model, logic and flow
 -----------------------------------------------------
 
-The first CI run with the model, the logic testbench, the flow and the routed idd passed both configurations but took 42.2 minutes of wall time in a clean clone: 3.5 minutes of build, which now holds the flow, 24.5 minutes of rows and 13 minutes of faults. The fault of the ring's small input diode reruns the 30 mismatch samples of rate_sigma at two workers, and the trim at ff ran its rate decks one after the other for 9.5 minutes before the whole circuit could start at 85 °C. The trim now runs the four temperatures of each fit at once, the interval that the logic discards in the chain testbenches is 6 clk_sys cycles instead of 16, and the diode fault runs with ``--release`` only. A fault of a fine ladder segment drawn ten times too long, which misses model_agreement at tt by 26.2% (model testbench, signoff sim on a copy, schematic ladder and ring with the extracted core), takes its place in CI.
+The first CI run with the model, the logic testbench, the flow and the routed idd passed both configurations but took 42.2 minutes of wall time in a clean clone: 3.5 minutes of build, which now holds the flow, 24.5 minutes of rows and 13 minutes of faults. The fault of the ring's small input diode reruns the 30 mismatch samples of rate_sigma at two workers, and the trim at ff ran its rate decks one after the other for 9.5 minutes before the whole circuit could start at 85 °C. The trim then ran the four temperatures of each fit at once in background runs, which were later removed (see "Trim from one DC sweep"), the interval that the logic discards in the chain testbenches is 6 clk_sys cycles instead of 16, and the diode fault runs with ``--release`` only. A fault of a fine ladder segment drawn ten times too long, which misses model_agreement at tt by 26.2% (model testbench, signoff sim on a copy, schematic ladder and ring with the extracted core), takes its place in CI.
+
+Trim from one DC sweep
+----------------------
+
+The chain testbenches trimmed the part by the search on chain rate decks, about three fits of four transients each, and a memo under build/memo shared the frequencies between testbenches. The memo was keyed by the text of each deck and its included files, but not by the compiled device models or by the Tcl that turns a wave into a frequency. It was never cleared, it was copied into fault copies, and signoff's title line kept it from matching between testbenches anyway. Its background runs, which signoff did not book, put 20 ngspice on 8 cores during CI.
+
+The memo, its locks and its background runs were removed. Each testbench now trims on its own from one ngspice run of ``benches/trim.sp``, the ladder and the core with the ring's input diode as the load, swept from -40 °C to 85 °C at each fine code. The code whose I_OUT energy fitted at -40, 0, 27 and 85 °C lies nearest 0.175 eV is the part's code, and the chain's rate fit then judges it. The sweep starts each point from the last one, because a lone operating point needs gmin stepping on this circuit, and one op at each temperature took 60% more time. The trim takes 9 s to 12 s with the merged extraction of the core in the models configuration, and about 100 s with the unmerged extraction of the core's own configuration.
+
+.. list-table:: DC trim against the search on rate decks (signoff sim, schematic ladder and ring with the extracted core, 1.2 V, COARSE = 3)
+   :header-rows: 1
+
+   * - Corner
+     - DC trim code
+     - I_OUT energy
+     - Rate search code
+     - Rate energy at that code
+     - Rate energy at the DC code
+   * - tt
+     - 6
+     - 0.1716 eV
+     - 6
+     - 0.1725 eV
+     - 0.1725 eV
+   * - ss
+     - 0
+     - 0.1718 eV
+     - 0
+     - 0.1726 eV
+     - 0.1726 eV
+   * - ff
+     - 14
+     - 0.1768 eV
+     - 13
+     - 0.1721 eV
+     - 0.1792 eV
+
+The two trims agree within one code at every corner (chain_trim testbench, ``make chain-trim``). At ff the rate energy runs 1.3% above the I_OUT energy at code 14, so the search takes 13. The core's own configuration picks code 7 at tt (0.1784 eV against 0.1715 eV at code 6), because its unmerged extraction sits almost midway between the two codes.
+
+Whole-circuit runs counted during a coarse step
+-----------------------------------------------
+
+The whole and modes decks drive the ladder's COARSE pins from the logic's coarse_out through dac_bridge and a standard-cell buffer. d_cosim holds its outputs at 0 through the operating point and runs the logic first on its first time step, so every run started at COARSE = 0 and stepped to 3 within nanoseconds, and the divider's output node then settled for milliseconds inside the counted interval. At tt, 27 °C, code 6 the ring's first period was 7.52 µs, and it had reached only 30.7 µs of the settled 37.19 µs after 1.9 ms (hand run of the whole deck of the first release with a 40-cycle interval, schematic ladder and ring with the extracted core). In the CI run of e63231f this read interval_counts 192, 210 and 178 at tt, ss and ff, -40 °C, and ``make typ`` 30.07 kHz.
+
+A digital latch (d_dlatch) now holds the bench's COARSE setting from the operating point until 1 µs and then follows coarse_out, which equals that setting through reset and until the first tick. The first period of the same run is now 36.0 µs, the ring's own start-up after EN, and it lies within 0.1% of the settled 37.19 µs after 300 µs, ahead of the first tick. Every whole-circuit run prints the mean of the first and of the last five periods of its counted intervals, from the deck's own CLKOUT edges, and fails before any figure where they differ by more than 1%. The rows whole_settled, whole_settled_cold and modes_settled judge the same figure.
+
+.. list-table:: Whole-circuit runs with the latch (signoff sim, schematic ladder and ring with the extracted core)
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - Count
+     - Rate
+     - First and last periods
+     - Change
+   * - whole, tt, 27 °C
+     - 6
+     - 179
+     - 26.78 kHz
+     - 37.193 µs, 37.193 µs
+     - 0.002%
+   * - whole, tt, -40 °C
+     - 6
+     - 163
+     - 4.074 kHz
+     - 245.25 µs, 245.26 µs
+     - 0.004%
+   * - whole, ss, -40 °C
+     - 0
+     - 184
+     - 4.599 kHz
+     - 217.92 µs, 217.92 µs
+     - 0.003%
+   * - whole, ff, 85 °C
+     - 14
+     - 161
+     - 71.29 kHz
+     - 13.976 µs, 13.977 µs
+     - 0.002%
+   * - whole, ff, -40 °C
+     - 14
+     - 124
+     - 3.099 kHz
+     - 323.51 µs, 323.54 µs
+     - 0.008%
+   * - modes, tt, 27 °C
+     - 6
+     - 3 intervals
+     - 
+     - 37.192 µs, 37.193 µs
+     - 0.003%
+
+count_error and word_error were 0 in every run and no run was repeated. The rate is the count over its window, so it reads up to 0.6% off the settled period at 179 counts. interval_counts at ff, -40 °C falls from 178 to 124 counts, because the settled ring is slower than the stepping one and the DC trim takes code 14 where the rate search took 13.
+
+Lower coarse settings read high at ss
+-------------------------------------
+
+The coarse testbench trims the part at COARSE = 3 and fits the rate at the same code at each lower setting. At ss, 1.08 V, code 0 the energies were 0.17474, 0.15287, 0.13092 and 0.10838 eV at COARSE 3, 2, 1 and 0, so COARSE 2, 1 and 0 read 2.07%, 4.89% and 8.55% above 6/7, 5/7 and 4/7 of the COARSE = 3 energy, against at most 4% (coarse testbench, signoff sim, schematic ladder and ring with the extracted core). At tt the errors were 0.00%, 0.25% and 0.60%, and at ff 0.17%, 0.44% and 0.53%. Sensor 1 runs at an inversion coefficient of 0.04 to 0.06 at ss, -40 °C, which compresses I_D1, and the trim at COARSE = 3 folds that compression into the code, while at COARSE 0 it is gone and the raised ΔV stays. The fix is the sensor's cold current density halved, a change of the circuit. coarse0_scaling and coarse1_scaling stay in the pending list until then.

@@ -65,7 +65,7 @@ The test command that CI runs is `make -j4 check`. It builds every netlist, the 
 
 | Command | What it runs |
 |---|---|
-| `make typ` | whole circuit at the typical corner after the trim, one interval of about 200 counts at n = 4 |
+| `make typ` | whole circuit at the typical corner after the trim, one interval of about 200 counts at n = 4, with the ring's period at both ends of the counted interval |
 | `make rate CORNER=ss VDD=1.08 TEMP=-40 CODE=7` | one rate point of the analog chain |
 | `make arrhenius CODE=7` | activation-energy fit over -40, 0, 27 and 85 °C; without CODE the trim picks the code |
 | `make coarse CORNER=ss` | rate energy at COARSE 0, 1 and 2 at the code trimmed at COARSE = 3, against 4/7, 5/7 and 6/7 of the COARSE = 3 energy |
