@@ -244,8 +244,8 @@ namespace eval ::liarra::chain {
 }
 
 # the product's 40 ms interval below 0 C, where the count row is judged, and
-# about 200 counts above, which keeps a warm run within its time limit; a
-# rate measured by the trim sizes it better than the design's expectation
+# about 200 counts above at the design's expected rate or a given one, which
+# keeps a warm run within its time limit
 proc ::liarra::chain::interval_cycles {temp {rate {}}} {
     if {$temp < 0} {
         return 1311
