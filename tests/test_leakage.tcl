@@ -1,10 +1,10 @@
 set pair [::liarra::gate_netlist [file join $cases activity_gates.v]]
-set table [::liarra::leakage_table [file join $cases leakage_pair.log]]
+set table [::liarra::leakage_table [file join $cases leakage_pair.txt]]
 
 check "pins of each type" {dict get $table sg13g2_nand2_1 pins} {A B}
 check "first reading of a repeated state" {dict get $table sg13g2_inv_1 states 0} 1e-10
-check_error "leakage read as nan" {::liarra::leakage_table [file join $cases leakage_pair_garbled.log]} "*sg13g2_nand2_1 draws nan*"
-check_error "leakage before its pins" {::liarra::leakage_table [file join $cases leakage_pair_no_pins.log]} "*sg13g2_nand2_1 leaks before its pins*"
+check_error "leakage read as nan" {::liarra::leakage_table [file join $cases leakage_pair_garbled.txt]} "*sg13g2_nand2_1 draws nan*"
+check_error "leakage before its pins" {::liarra::leakage_table [file join $cases leakage_pair_no_pins.txt]} "*sg13g2_nand2_1 leaks before its pins*"
 check_error "missing leakage log" {::liarra::leakage_table [file join $cases no_such.log]} "*no such file*"
 
 proc pair_leakage {vcd {leakage ""}} {
@@ -21,7 +21,7 @@ set leakage [pair_leakage leakage_pair.vcd]
 check_near "leakage weighted by time in state" {dict get $leakage leak_a} 6.3e-10 1e-22
 check_near "span from the first time to the end" {dict get $leakage span_s} 1.0e-9 1e-21
 check "every state measured" {dict get $leakage unmeasured_ppm} 0.0
-set leakage [pair_leakage leakage_pair.vcd [::liarra::leakage_table [file join $cases leakage_pair_no_state.log]]]
+set leakage [pair_leakage leakage_pair.vcd [::liarra::leakage_table [file join $cases leakage_pair_no_state.txt]]]
 check_near "unmeasured state at the type's largest leakage" {dict get $leakage leak_a} 6.1e-10 1e-22
 check_near "unmeasured time" {dict get $leakage unmeasured_ppm} 1e5 1e-6
 check_near "unknown input counted as unmeasured" {dict get [pair_leakage leakage_pair_unknown.vcd] unmeasured_ppm} 3.5e5 1e-6
