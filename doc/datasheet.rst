@@ -71,38 +71,48 @@ Pins
 Modes
 -----
 
-COARSE sets the analog energy and nsel the power, so the dose energy is n times the analog energy. The part is trimmed once, at 1.2 V and COARSE = 3, to the fine code whose fitted energy over -40, 0, 27 and 85 °C lies nearest 0.175 eV, and the lower settings keep that code. The measured column gives the analog energy of the trimmed rate at tt (Arrhenius testbench among the crossing runs of the design notes on crossings, which simulated an earlier revision of the schematic).
+COARSE sets the analog energy and nsel the power, so the dose energy is n times the analog energy. The part is trimmed once, at 1.2 V and COARSE = 3, and the lower settings keep that code. The measured columns give the analog energy of the chain's rate fitted at -40, 0, 27 and 85 °C at each corner's own supply and trimmed code (7, 1 and 14 at tt, ss and ff), from the coarse testbench of the CI run of febb255 (schematic ladder and ring with the extracted core). The rows coarse2_scaling, coarse1_scaling and coarse0_scaling hold each lower setting within 4% of its share of the COARSE = 3 energy. COARSE = 0 at ss reads 6.7% high and stays in the pending list.
 
 .. list-table::
    :header-rows: 1
 
    * - COARSE
      - Analog energy
-     - Measured at tt
+     - tt
+     - ss
+     - ff
      - Dose, n = 1
      - Dose, n = 2
      - Dose, n = 4
    * - 3
      - 0.175 eV
-     - 0.1726 eV
+     - 0.1744 eV
+     - 0.1772 eV
+     - 0.1772 eV
      - 0.175 eV
      - 0.350 eV
      - 0.700 eV
    * - 2
      - 0.150 eV
-     - 0.1480 eV
+     - 0.1485 eV
+     - 0.1539 eV
+     - 0.1515 eV
      - 0.150 eV
      - 0.300 eV
      - 0.600 eV
    * - 1
      - 0.125 eV
-     - 0.1235 eV
+     - 0.1234 eV
+     - 0.1311 eV
+     - 0.1263 eV
      - 0.125 eV
      - 0.250 eV
      - 0.500 eV
    * - 0
      - 0.100 eV
-     - 0.0990 eV
+     - 0.0985 eV
+     - 0.1081 eV
+     - 0.1010 eV
      - 0.100 eV
      - 0.200 eV
      - 0.400 eV
@@ -158,10 +168,72 @@ The figures come from the supply runs of 2026-12-22 (signoff sim, schematic ladd
 
 .. image:: rate_supply.png
 
+Reference current sensitivity
+-----------------------------
+
+I_REF sets ΔV through the ladder and the divider's tail, so the rate follows it with the coefficient d ln f / d ln I_REF = 1 - ln(I_D1/I_D2), which is largest when cold. The rate testbench was run with its reference source at 95 nA and 105 nA (``--at iref=...``, 1.5 GΩ in parallel) at each corner's own temperature and supply and at its trimmed code, and the coefficient is ln(f_105/f_95)/ln(105/95).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fine code
+     - Rate at 95 nA
+     - Rate at 105 nA
+     - d ln f / d ln I_REF
+   * - tt, 27 °C, 1.2 V
+     - 7
+     - 27.621 kHz
+     - 21.010 kHz
+     - -2.73
+   * - ss, -40 °C, 1.08 V
+     - 1
+     - 4.791 kHz
+     - 3.038 kHz
+     - -4.55
+   * - ff, 85 °C, 1.32 V
+     - 14
+     - 75.971 kHz
+     - 64.843 kHz
+     - -1.58
+
+The figures come from six runs of ``signoff sim signoff/liarra.toml rate --samples 0`` on febb255 (schematic ladder and ring with the extracted core). The IREF input sits at 0.75 V at ss, -40 °C, 1.08 V, which leaves 0.33 V to the source that drives it (row ladder_iref_headroom, at least 0.3 V). With 1.5 GΩ of output resistance a 100 mV supply step moves the reference current by 0.067% and the rate by at most 0.3% at -40 °C.
+
+Sensor at 85 °C
+---------------
+
+Matched hv pMOS cascodes (MC1, MC2) hold the sensor drains, so neither thin-oxide drain sees the divider's diode voltage. Their common gate VCAS comes from the ladder, where a replica of one MS1 finger sets a bias of I_D1/4, so each sensor's V_SD follows I_D1 over temperature, code and corner. The bias draws 6.5 nA at 27 °C tt. Figures of the sensor testbench at 85 °C, at the fine code that puts ΔV on the typical sheet (CI run of febb255, schematic ladder with the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - I_D2 against its node's leakage (target at least 100)
+     - 29.5
+     - 15.9
+     - 63.7
+   * - Sensor 2's V_DG (target at most 0.3 V)
+     - 0.224 V
+     - 0.198 V
+     - 0.257 V
+   * - Sensor 1's V_SD above 4 U_T
+     - 1.05 U_T
+     - 0.75 U_T
+     - 1.87 U_T
+   * - Sensor 2's V_SD above 4 U_T
+     - 3.58 U_T
+     - 3.33 U_T
+     - 4.43 U_T
+
+The first release gave 8.1 and 12.4 times at 85 °C tt and ff. The leakage that remains is the gate-edge junction current of MS2's drain, and the ratio misses its target of 100 (row sensor_leakage, pending after three recorded attempts in the design notes on failures). Sensor 1's inversion coefficient at ss, -40 °C, COARSE = 3 is 0.026, against at most 0.05 (row sensor_ic).
+
 Supply current
 --------------
 
-The idd testbench adds the analog chain's average current on transistors, with the logic's first gate as its load, to the logic's charge over one 40 ms interval at n = 4. The logic's charges come from a transient of each of its 41 standard-cell types on transistors at the row's corner and the toggles of the routed netlist, with its clock tree and fillers, in Icarus. Terms from the idd runs of 2026-12-22 (signoff sim, schematic ladder and ring with the extracted core, routed logic):
+The idd testbench adds three terms at the trimmed code over one 40 ms interval at n = 4. The analog chain's average current comes from a transient on transistors with the logic's first gate as its load. The routed logic, with its clock tree and fillers, runs the interval in Icarus with the CCO at the chain's rate, and OpenSTA's ``report_power`` gives its switching and internal power from that dump, the routed SPEF and the kit's Liberty at the corner's supply, with every pin's activity taken from the dump. The kit's Liberty has no corner at 85 °C, so each cell's leakage comes from a deck of one cell of each type at the row's corner, in every static state, weighted by each instance's time in each state over the interval. Terms from the CI run of febb255 (signoff run, schematic ladder and ring with the extracted core, routed logic):
 
 .. list-table::
    :header-rows: 1
@@ -170,32 +242,28 @@ The idd testbench adds the analog chain's average current on transistors, with t
      - tt, 27 °C
      - tt, 85 °C
      - ff, 85 °C
+   * - fine code
+     - 7
+     - 7
+     - 14
    * - analog chain (µA)
-     - 0.237
-     - 0.286
-     - 0.388
-   * - logic leakage (µA)
-     - 0.372
-     - 2.871
-     - 19.416
-   * - logic charge per idle clk_sys cycle (fC)
-     - 9429
-     - 9665
-     - 12101
-   * - logic charge per CCO period (fC)
-     - 690
-     - 694
-     - 856
-   * - logic charge per burst cycle (fC)
-     - 11363
-     - 12239
-     - 13273
+     - 0.244
+     - 0.294
+     - 0.379
+   * - logic leakage, cell deck by time in state (µA)
+     - 0.300
+     - 2.775
+     - 18.322
+   * - logic switching and internal, OpenSTA (µA)
+     - 0.628
+     - 0.707
+     - 0.783
    * - total (µA)
-     - 0.939
-     - 3.535
-     - 20.325
+     - 1.172
+     - 3.775
+     - 19.484
 
-The hot leakage of the routed logic's 2910 cells misses the 10 µA stretch row at ff, 85 °C. The flip-flops draw 6.80 µA of it, the clock tree's buffers 1.58 µA and the buffers for Liberty's fanout limit 1.48 µA.
+OpenSTA charges the flip-flops' clock pins about 26 fJ an edge, so its switching term is about twice what the first release took from its own cell deck. Liberty's state-dependent leakage at 25 °C gave 0.371 µA in the tt run, where the cell deck gives 0.300 µA at 27 °C. The hot leakage of the routed logic's 2910 cells misses the 10 µA stretch row at ff, 85 °C.
 
 Logic implementation
 --------------------
@@ -212,21 +280,22 @@ The plot shows the trimmed rate at -40, 0, 27 and 85 °C at each process corner 
 Mismatch
 --------
 
-Shares of the untrimmed rate's sigma at ss, 1.08 V, 27 °C, fine code 6, with the extracted core (mismatch testbench of 2026-12-22):
+Shares of the untrimmed rate's sigma at ss, 1.08 V, 27 °C, fine code 6, with the extracted core (mismatch testbench in the CI run of febb255). Each transistor's share is its rate sensitivity times the kit's σ(V_T) weighted by its gm/I_D and its current-factor mismatch, and each rhigh segment's is its sensitivity times the kit's sheet, width and length mismatch for its size.
 
 ===========================================  =============
 Group                                        Share of σ/μ
 ===========================================  =============
-Ladder current (IREF diodes, sinks, head)    1.30%
+Ladder current (IREF diodes, sinks, head)    1.29%
+Ladder rhigh segments                        1.55%
 Tail (MTS, MPT, MPO, MT1, MT2)               1.61%
-Sensor pair (MS1, MS2)                       2.18%
-Divider loop (M1 to M4, M2C, M3C)            2.68%
+Sensor pair (MS1, MS2)                       2.10%
+Divider loop (M1 to M4, M2C, M3C)            2.67%
 Output mirror (MP1, MP2)                     1.31%
-Ring input mirror and starving devices       1.89%
-Total, in quadrature                         4.63%
+Ring input mirror and starving devices       1.93%
+Total, in quadrature                         4.87%
 ===========================================  =============
 
-The Monte Carlo of 30 fixed-seed samples at the same corner gives the row rate_sigma in the table of figures below. The derivation is in the design notes on mismatch.
+The total is the row rate_sigma_estimate, whose limit is that of rate_sigma. The Monte Carlo of 30 fixed-seed samples at the same corner gives the row rate_sigma in the table of figures below. The derivation is in the design notes on mismatch.
 
 Count noise
 -----------
@@ -256,7 +325,7 @@ Each row of the specification at each corner, from the last whole sign-off run. 
 
 .. results: begin
 
-Figures of the signoff run of 2026-12-22 22:44 UTC on commit 85a9083 (signoff 1.6c, verdict PASS), written by doc/results.tcl.
+Figures of the signoff run of 2026-12-23 04:16 UTC on commit febb255 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
 
 .. list-table::
    :header-rows: 1
@@ -269,214 +338,1042 @@ Figures of the signoff run of 2026-12-22 22:44 UTC on commit 85a9083 (signoff 1.
      - Source
    * - ea
      - at least 0.154, at most 0.196
-     - 0.17431
+     - 0.17715
      - eV
      - ff
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - ea
      - at least 0.154, at most 0.196
-     - 0.17474
+     - 0.17724
      - eV
      - ss
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - ea
      - at least 0.154, at most 0.196
-     - 0.17248
+     - 0.17444
      - eV
      - tt
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - ea_departure
      - at most 8
-     - 1.455
+     - 1.441
      - %
      - ff
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - ea_departure
      - at most 8
-     - 2.499
+     - 1.266
      - %
      - ss
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - ea_departure
      - at most 8
-     - 1.97
+     - 1.381
      - %
      - tt
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - rate_sigma
      - at most 0.12
-     - 0.049443
+     - 0.050103
      - 
      - ss temp=27, sigma/mean of 30 samples
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - rate_sigma_stretch
      - at most 0.06
-     - 0.049443
+     - 0.050103
      - 
      - ss temp=27, sigma/mean of 30 samples
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - rate_oscillating
      - at least 1
      - 30 samples, 1 to 1
      - 
      - ss temp=27
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - startup
      - at most 2
-     - 1.3581
+     - 1.3575
      - periods
      - ss
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - idd
      - at most 6
-     - 0.939
+     - 1.1724
      - uA
      - tt
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - idd_hot
      - at most 10
-     - 20.325
+     - 19.484
      - uA
      - ff temp=85
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - idd_hot
      - at most 10
-     - 3.5346
+     - 3.7754
      - uA
      - tt temp=85
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - function
      - at most 0
      - 0
      - counts
      - ff
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - function
      - at most 0
      - 0
      - counts
      - ss
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - function
      - at most 0
      - 0
      - counts
      - tt
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - function_count
      - at most 1
      - 0
      - counts
      - ff
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - function_count
      - at most 1
      - 0
      - counts
      - ss
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - function_count
      - at most 1
      - 0
      - counts
      - tt
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - interval_counts
      - at least 100
-     - 178
+     - 130
      - counts
      - ff temp=-40
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - interval_counts
      - at least 100
-     - 210
+     - 153
      - counts
      - ss temp=-40
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - interval_counts
      - at least 100
-     - 192
+     - 137
      - counts
      - tt temp=-40
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - function_modes
      - at most 0
      - 0
      - counts
      - tt
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - function_modes_count
      - at most 1
      - 0
      - counts
      - tt
-     - schematic
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - dose_ea
      - at least 0.595, at most 0.805
-     - 0.68874
+     - 0.69743
      - eV
      - ff temp=27
-     - model
+     - model (schematic liarra_ladder, liarra_cco with extracted liarra_core)
    * - dose_ea
      - at least 0.595, at most 0.805
-     - 0.69802
+     - 0.70593
      - eV
      - ss temp=27
-     - model
+     - model (schematic liarra_ladder, liarra_cco with extracted liarra_core)
    * - dose_ea
      - at least 0.595, at most 0.805
-     - 0.71106
+     - 0.70214
      - eV
      - tt temp=27
-     - model
+     - model (schematic liarra_ladder, liarra_cco with extracted liarra_core)
    * - model_agreement
      - at most 5
-     - 1.612
+     - 2.127
      - %
      - ff temp=27
-     - model and schematic
+     - model against the chain (schematic liarra_ladder, liarra_cco with extracted liarra_core)
    * - model_agreement
      - at most 5
-     - 0.334
+     - 1.02
      - %
      - ss temp=27
-     - model and schematic
+     - model against the chain (schematic liarra_ladder, liarra_cco with extracted liarra_core)
    * - model_agreement
      - at most 5
-     - 2.09
+     - 1.029
      - %
      - tt temp=27
-     - model and schematic
+     - model against the chain (schematic liarra_ladder, liarra_cco with extracted liarra_core)
    * - logic_bench
      - at most 0
      - 0
      - failures
      - tt
-     - RTL with the model
+     - RTL with the model in Icarus
    * - logic_reset
      - at most 0
      - 0
      - outputs
      - tt
-     - RTL
+     - RTL in Icarus
    * - flow_route
      - at most 0
      - 0
      - violations
      - tt
-     - routed logic
+     - routed logic, stock OpenROAD flow
    * - flow_setup
      - at least 0
      - 17.958
      - ns
      - tt
-     - routed logic
+     - routed logic, stock OpenROAD flow
    * - flow_hold
      - at least 0
      - 0.118
      - ns
      - tt
-     - routed logic
+     - routed logic, stock OpenROAD flow
+   * - rate_sigma_estimate
+     - at most 12
+     - 4.867
+     - %
+     - ss temp=27
+     - estimate from each device's sensitivity (schematic liarra_ladder, liarra_cco with extracted liarra_core)
+   * - divider_m1_c3
+     - at least 0
+     - 7.4048
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m1_c3
+     - at least 0
+     - 27.227
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m1_c3
+     - at least 0
+     - 12.814
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m4_c3
+     - at least 0
+     - 4.9895
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m4_c3
+     - at least 0
+     - 20.902
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m4_c3
+     - at least 0
+     - 9.0825
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_tail_c3
+     - at least 0
+     - 6.4712
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_tail_c3
+     - at least 0
+     - 24.925
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_tail_c3
+     - at least 0
+     - 13.493
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_vx_c3
+     - at least 0
+     - 3.3407
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_vx_c3
+     - at least 0
+     - 4.0495
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_vx_c3
+     - at least 0
+     - 1.9967
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_od_c3
+     - at least 0
+     - 3.9748
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_od_c3
+     - at least 0
+     - 21.543
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_od_c3
+     - at least 0
+     - 10.813
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m1_c2
+     - at least 0
+     - 6.8921
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m1_c2
+     - at least 0
+     - 26.163
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m1_c2
+     - at least 0
+     - 12.13
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m4_c2
+     - at least 0
+     - 4.987
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m4_c2
+     - at least 0
+     - 20.9
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m4_c2
+     - at least 0
+     - 9.0811
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_tail_c2
+     - at least 0
+     - 6.4712
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_tail_c2
+     - at least 0
+     - 24.925
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_tail_c2
+     - at least 0
+     - 13.493
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_vx_c2
+     - at least 0
+     - 2.9714
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_vx_c2
+     - at least 0
+     - 3.2374
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_vx_c2
+     - at least 0
+     - 1.4905
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_od_c2
+     - at least 0
+     - 4.5541
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_od_c2
+     - at least 0
+     - 22.779
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_od_c2
+     - at least 0
+     - 11.595
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m1_c1
+     - at least 0
+     - 6.3818
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m1_c1
+     - at least 0
+     - 25.108
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m1_c1
+     - at least 0
+     - 11.445
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m4_c1
+     - at least 0
+     - 4.9844
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m4_c1
+     - at least 0
+     - 20.898
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m4_c1
+     - at least 0
+     - 9.0797
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_tail_c1
+     - at least 0
+     - 6.4712
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_tail_c1
+     - at least 0
+     - 24.925
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_tail_c1
+     - at least 0
+     - 13.493
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_vx_c1
+     - at least 0
+     - 2.6077
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_vx_c1
+     - at least 0
+     - 2.4347
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_vx_c1
+     - at least 0
+     - 0.98836
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_od_c1
+     - at least 0
+     - 5.1235
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_od_c1
+     - at least 0
+     - 23.998
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_od_c1
+     - at least 0
+     - 12.369
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m1_c0
+     - at least 0
+     - 5.8746
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m1_c0
+     - at least 0
+     - 24.057
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m1_c0
+     - at least 0
+     - 10.761
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m4_c0
+     - at least 0
+     - 4.9819
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m4_c0
+     - at least 0
+     - 20.896
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_m4_c0
+     - at least 0
+     - 9.0779
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_tail_c0
+     - at least 0
+     - 6.4712
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_tail_c0
+     - at least 0
+     - 24.925
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_tail_c0
+     - at least 0
+     - 13.493
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_vx_c0
+     - at least 0
+     - 2.2516
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_vx_c0
+     - at least 0
+     - 1.6394
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_vx_c0
+     - at least 0
+     - 0.49234
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_od_c0
+     - at least 0
+     - 5.6802
+     - U_T
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_od_c0
+     - at least 0
+     - 25.203
+     - U_T
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - divider_od_c0
+     - at least 0
+     - 13.131
+     - U_T
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_id1
+     - at least 0.01
+     - 48.302
+     - nA
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_id1
+     - at least 0.01
+     - 100.1
+     - nA
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_id1
+     - at least 0.01
+     - 12.904
+     - nA
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_id2
+     - at least 0.01
+     - 3.8297
+     - nA
+     - ff
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_id2
+     - at least 0.01
+     - 0.38533
+     - nA
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_id2
+     - at least 0.01
+     - 0.37055
+     - nA
+     - tt
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd1
+     - at least 0
+     - 2.9469
+     - U_T
+     - ff temp=-40
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd1
+     - at least 0
+     - 1.2428
+     - U_T
+     - ff temp=27
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd1
+     - at least 0
+     - 1.8728
+     - U_T
+     - ff temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd1
+     - at least 0
+     - 3.3663
+     - U_T
+     - ss temp=-40
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd1
+     - at least 0
+     - 0.99765
+     - U_T
+     - ss temp=27
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd1
+     - at least 0
+     - 0.75163
+     - U_T
+     - ss temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd1
+     - at least 0
+     - 3.0356
+     - U_T
+     - tt temp=-40
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd1
+     - at least 0
+     - 1.0195
+     - U_T
+     - tt temp=27
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd1
+     - at least 0
+     - 1.0491
+     - U_T
+     - tt temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd2
+     - at least 0
+     - 8.3228
+     - U_T
+     - ff temp=-40
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd2
+     - at least 0
+     - 4.7511
+     - U_T
+     - ff temp=27
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd2
+     - at least 0
+     - 4.4321
+     - U_T
+     - ff temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd2
+     - at least 0
+     - 9.0136
+     - U_T
+     - ss temp=-40
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd2
+     - at least 0
+     - 4.6705
+     - U_T
+     - ss temp=27
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd2
+     - at least 0
+     - 3.3334
+     - U_T
+     - ss temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd2
+     - at least 0
+     - 8.499
+     - U_T
+     - tt temp=-40
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd2
+     - at least 0
+     - 4.5797
+     - U_T
+     - tt temp=27
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vsd2
+     - at least 0
+     - 3.5795
+     - U_T
+     - tt temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode1
+     - at least 0
+     - 28.578
+     - U_T
+     - ff temp=-40
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode1
+     - at least 0
+     - 26.385
+     - U_T
+     - ff temp=27
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode1
+     - at least 0
+     - 21.492
+     - U_T
+     - ff temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode1
+     - at least 0
+     - 11.162
+     - U_T
+     - ss temp=-40
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode1
+     - at least 0
+     - 14.107
+     - U_T
+     - ss temp=27
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode1
+     - at least 0
+     - 14.406
+     - U_T
+     - ss temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode1
+     - at least 0
+     - 20.014
+     - U_T
+     - tt temp=-40
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode1
+     - at least 0
+     - 20.561
+     - U_T
+     - tt temp=27
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode1
+     - at least 0
+     - 18.452
+     - U_T
+     - tt temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode2
+     - at least 0
+     - 29.127
+     - U_T
+     - ff temp=-40
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode2
+     - at least 0
+     - 26.514
+     - U_T
+     - ff temp=27
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode2
+     - at least 0
+     - 21.348
+     - U_T
+     - ff temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode2
+     - at least 0
+     - 11.839
+     - U_T
+     - ss temp=-40
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode2
+     - at least 0
+     - 14.334
+     - U_T
+     - ss temp=27
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode2
+     - at least 0
+     - 14.332
+     - U_T
+     - ss temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode2
+     - at least 0
+     - 20.615
+     - U_T
+     - tt temp=-40
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode2
+     - at least 0
+     - 20.733
+     - U_T
+     - tt temp=27
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_cascode2
+     - at least 0
+     - 18.335
+     - U_T
+     - tt temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vdg
+     - at most 0.3
+     - 0.25731
+     - V
+     - ff temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vdg
+     - at most 0.3
+     - 0.19832
+     - V
+     - ss temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_vdg
+     - at most 0.3
+     - 0.22418
+     - V
+     - tt temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_leakage
+     - at least 100
+     - 63.711
+     - 
+     - ff temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_leakage
+     - at least 100
+     - 29.496
+     - 
+     - tt temp=85
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - sensor_ic
+     - at most 0.05
+     - 0.025558
+     - 
+     - ss
+     - schematic liarra_ladder, liarra_sensor, liarra_divider
+   * - ladder_iref_diode
+     - at least 0
+     - 13.646
+     - U_T
+     - ff
+     - schematic liarra_ladder with extracted liarra_core
+   * - ladder_iref_diode
+     - at least 0
+     - 33.395
+     - U_T
+     - ss
+     - schematic liarra_ladder with extracted liarra_core
+   * - ladder_iref_diode
+     - at least 0
+     - 21.06
+     - U_T
+     - tt
+     - schematic liarra_ladder with extracted liarra_core
+   * - ladder_tail_source
+     - at least 0
+     - 2.0638
+     - U_T
+     - ff
+     - schematic liarra_ladder with extracted liarra_core
+   * - ladder_tail_source
+     - at least 0
+     - 15.162
+     - U_T
+     - ss
+     - schematic liarra_ladder with extracted liarra_core
+   * - ladder_tail_source
+     - at least 0
+     - 7.1665
+     - U_T
+     - tt
+     - schematic liarra_ladder with extracted liarra_core
+   * - ladder_iref_headroom
+     - at least 0.3
+     - 0.32868
+     - V
+     - ss
+     - schematic liarra_ladder with extracted liarra_core
+   * - cco_edge
+     - at most 100
+     - 20
+     - ns
+     - ff
+     - schematic liarra_cco
+   * - cco_edge
+     - at most 100
+     - 16.8
+     - ns
+     - ss
+     - schematic liarra_cco
+   * - cco_edge
+     - at most 100
+     - 13.4
+     - ns
+     - tt
+     - schematic liarra_cco
+   * - cco_buffer
+     - at least 0.01
+     - 23.597
+     - nA
+     - ff
+     - schematic liarra_cco
+   * - cco_buffer
+     - at least 0.01
+     - 14.47
+     - nA
+     - ss
+     - schematic liarra_cco
+   * - cco_buffer
+     - at least 0.01
+     - 17.182
+     - nA
+     - tt
+     - schematic liarra_cco
+   * - whole_settled
+     - at most 1
+     - 0.002
+     - %
+     - ff
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - whole_settled
+     - at most 1
+     - 0.003
+     - %
+     - ss
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - whole_settled
+     - at most 1
+     - 0.003
+     - %
+     - tt
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - whole_settled_cold
+     - at most 1
+     - 0.004
+     - %
+     - ff temp=-40
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - whole_settled_cold
+     - at most 1
+     - 0.003
+     - %
+     - ss temp=-40
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - whole_settled_cold
+     - at most 1
+     - 0.004
+     - %
+     - tt temp=-40
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - modes_settled
+     - at most 1
+     - 0.003
+     - %
+     - tt
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse2_scaling
+     - at most 4
+     - 0.229
+     - %
+     - ff
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse2_scaling
+     - at most 4
+     - 1.316
+     - %
+     - ss
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse2_scaling
+     - at most 4
+     - 0.678
+     - %
+     - tt
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse1_scaling
+     - at most 4
+     - 0.177
+     - %
+     - ff
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse1_scaling
+     - at most 4
+     - 3.544
+     - %
+     - ss
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse1_scaling
+     - at most 4
+     - 0.986
+     - %
+     - tt
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse0_scaling
+     - at most 4
+     - 0.236
+     - %
+     - ff
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse0_scaling
+     - at most 4
+     - 6.68
+     - %
+     - ss
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse0_scaling
+     - at most 4
+     - 1.171
+     - %
+     - tt
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
 
 .. results: end
 

@@ -21,7 +21,20 @@ The planned ΔV of 135 mV at 300 K assumed a slope factor near 1.3. The kit's lv
 Sensor 2's current against its node's leakage
 ---------------------------------------------
 
-The plan asks for I_D2 of at least 100 times its node's leakage everywhere. The leakage on the sensor drains is mostly the model's gate-edge junction current (about 5 pA/µm at 85 °C and 1 V reverse bias) and gate-to-drain tunnelling. Three attempts gave 43, 62 and 94 times at 27 °C tt and 4.9 to 13 times at 85 °C (sensor testbench, schematic). The kept sizing (15.6/1.3 µm, 62 times at 27 °C tt, 8.1 at 85 °C tt, 12.4 at 85 °C ff) holds the inversion-coefficient and matching targets. The ratio scales with 1/L, and reaching 100 times at 85 °C with an lv pMOS would need L of 0.25 µm or less, which breaks the matching target. The leakage is inside every simulated figure, where it reads I_D2 about 10% high at 85 °C. This stays open.
+The plan asks for I_D2 of at least 100 times its node's leakage everywhere. The leakage on the sensor drains is mostly the model's gate-edge junction current (about 5 pA/µm at 85 °C and 1 V reverse bias) and gate-to-drain tunnelling. Three attempts on the first release gave 43, 62 and 94 times at 27 °C tt and 4.9 to 13 times at 85 °C (sensor testbench, schematic). Its sizing (15.6/1.3 µm) reached 8.1 times at 85 °C tt and 12.4 at 85 °C ff, where MS2's drain sat about 1 V from its gate.
+
+The second release puts hv pMOS cascodes (MC1, MC2) on both sensor drains, biased from a copy of sensor 1 in the ladder, so that MS2's drain stays 0.2 V to 0.3 V from its gate at 85 °C. The leakage that remains is the gate-edge junction current of MS2's drain, which grows almost linearly with reverse bias (58 pA/V per 10 µm of drain edge at 85 °C tt, hand run of one device). When hot, the head has collapsed and I_D2 is the sensor's own current near V_SG = 0, so the ratio is set by that current per µm of width against the junction current per µm, whatever the widths and the head. Three attempts with the cascodes (hand runs unless named, schematic):
+
+- the first release's sensor, 15.6/1.3 µm, with the cascodes: 28 times at 85 °C tt and 52 at 85 °C ff.
+- a 40/0.5 µm sensor with the first release's head: 61 and 108 times, but I_D1 rose to 0.34 µA at ss, -40 °C, where the divider's law error grew from -3.5% to -14%, and V_CAS fell to 50 mV.
+- 40/0.55 µm with a head of 4800/0.55 µm: 43 and 92 times, with the divider near its first-release currents, but I_OUT's COARSE = 0 energy 2.8% under its share at ss against 2.0% for the kept 24/0.9 µm.
+
+The kept sizing (24/0.9 µm, head 3360/0.5 µm) gives 32.5 times at 85 °C tt and 68.8 at 85 °C ff (sensor testbench, signoff sim, schematic), against 100. With sensor 2's V_SD at least U_T·ln(I_D1/I_D2) above sensor 1's 4 U_T, 100 times at 85 °C tt needs L of 0.3 µm or less at the matching target's 20 µm², which in turn needs a head of about 25,000 squares, or a divider that accepts two to three times the cold I_D1. This stays open (row sensor_leakage).
+
+Sensor cascode bias
+-------------------
+
+The cascodes' common gate VCAS is made in the ladder. A replica of one MS1 finger (MBR) sets a bias of I_D1/4, mirrored into a diode-connected copy of one MC1 finger (MBC) under a small hv pMOS in triode (MBT), so the bias follows I_D1 over temperature, code and corner. With one VCAS and equal cascodes in weak inversion, sensor 2's V_SD lies U_T·ln(I_D1/I_D2) above sensor 1's, 2.5 U_T when hot and 5.5 U_T when cold, so sensor 1 sets the floor. The first bias aimed at a V_SD of U_T·ln(1 + S_MBC/S_MBT) from two devices in weak inversion, but MBT runs near strong inversion at the currents that fit the 0.05 µA budget, and sensor 1's V_SD came out at 9 U_T cold and 5 U_T hot. MBT was then sized for the hot end alone: 0.5/5 µm left 4.0 U_T at ss, 85 °C, 0.5/8 µm 4.6 U_T, and the kept 0.5/10 µm gives 4.74 U_T at ss, 85 °C and 5.05 U_T at 27 °C tt, with sensor 2's V_DG at 0.26 V at 85 °C ff (hand runs, then the sensor testbench, signoff sim, schematic). The bias draws twice I_D1/4, 6.5 nA at 27 °C tt (I_D1 = 12.9 nA, sensor testbench, signoff sim, schematic), against a budget of 50 nA.
 
 Verilator ports wider than 32 bits
 ----------------------------------
@@ -317,4 +330,11 @@ Lower coarse settings read high at ss
 
 The coarse testbench trims the part at COARSE = 3 and fits the rate at the same code at each lower setting. At ss, 1.08 V, code 0 the energies were 0.17474, 0.15287, 0.13092 and 0.10838 eV at COARSE 3, 2, 1 and 0, so COARSE 2, 1 and 0 read 2.07%, 4.89% and 8.55% above 6/7, 5/7 and 4/7 of the COARSE = 3 energy, against at most 4% (coarse testbench, signoff sim, schematic ladder and ring with the extracted core). At tt the errors were 0.00%, 0.25% and 0.60%, and at ff 0.17%, 0.44% and 0.53%. Sensor 1 runs at an inversion coefficient of 0.04 to 0.06 at ss, -40 °C, which compresses I_D1, and the trim at COARSE = 3 folds that compression into the code, while at COARSE 0 it is gone and the raised ΔV stays. The fix is the sensor's cold current density halved, a change of the circuit. coarse0_scaling and coarse1_scaling stay in the pending list until then.
 
-With the sensor's W/L doubled at the same I_D2, which halves its cold current density, and the hv cascodes on its drains, ss trimmed to code 1 and read 0.17724, 0.15392, 0.13109 and 0.10805 eV at COARSE 3, 2, 1 and 0, so the errors fell to 1.32%, 3.54% and 6.68% (coarse testbench, signoff sim at ss, schematic ladder and ring with the extracted core). COARSE 2 and 1 now hold their rows, and COARSE 0 stays in the pending list. Its remaining error was not traced to one block.
+With the sensor's W/L doubled at the same I_D2, which halves its cold current density, and the hv cascodes on its drains, ss trimmed to code 1 and read 0.17724, 0.15392, 0.13109 and 0.10805 eV at COARSE 3, 2, 1 and 0, so the errors fell to 1.32%, 3.54% and 6.68% (coarse testbench, signoff sim at ss, schematic ladder and ring with the extracted core). COARSE 2 and 1 now hold their rows, and COARSE 0 stays in the pending list. A DC fit of I_OUT alone over -40, 0, 27 and 85 °C, which needs no ring, put the new core's COARSE = 0 energy 2.0% under its share at ss, 1.8% at tt and 0.7% at ff, and the first release's 0.2% under at every corner (hand runs, schematic). The cause is the ring. At ss its kHz per nA at a fixed current is 57.9 at 0.09 nA and 53.8 at 0.8 nA at -40 °C, and 60.3 at 0.09 nA and 65.2 at 4.2 nA at 85 °C (cco testbench, hand runs), so from -40 °C to 85 °C the ring adds 21% to the rate of a COARSE = 0 part, which runs 0.8 nA cold, and only 8% to that of a COARSE = 3 part, which runs 0.09 nA cold. At -40 °C and 1.08 V each stage's hv pMOS switch needs 0.68 V of V_SG before the next stage turns, so the slow falling edge covers two thirds of the rail, and its length grows with the current. Ring variants, judged by the COARSE = 0 error that their ring alone adds at ss (hand runs of the cco deck at the chain's four currents, which predicted +8.9% for the first release's ring):
+
+- hv switches 4/1 µm: +4.8%, with the ring 2.3 times slower; 8/1 µm: +3.2%, 4.6 times slower.
+- hv switches 2/0.5 µm: +7.8%. Capacitors of 4/4 µm: +6.6%. Pull-up at four times the input current: +7.7%. Stages at 2.4 times the current: +10.7%. 20 pF on every bias line: +8.6%.
+- lv pMOS pull-up switches, 1/1 µm: +1.1% at ss, +1.3% at tt, +0.7% at ff.
+
+A ring with lv pMOS pull-up switches of 0.5/2 µm, long against their off current at 85 °C, and capacitors of 1.7/1.7 µm, which would keep the ring at 51 kHz per nA at 27 °C tt against 55 before (+0.4% at ss in the same estimate). The chain then read COARSE = 0 2.3% under its share at ss, code 0 (COARSE = 3 0.1648 eV, COARSE = 0 0.0920 eV), 1.4% under at tt, code 6 (0.1634 eV, 0.0920 eV) and 0.2% under at ff, code 13 (0.1619 eV, 0.0923 eV), each at the first release's trimmed code (same fit, schematic, 11.5, 9.4 and 8.7 minutes of CPU). COARSE = 1 and 2 were not run. The COARSE = 3 energies at those codes are 5% to 7% under the first release's, so the trim would move up by one to two codes, and ff, which trimmed to 13, would land at 15, the top of the fine range. A string 2% longer, half a fine step, would keep the codes at ss and ff about one step from either end. The lv switches cost two things. Their gate tunnelling (about 75 pA per µm² at 1.2 V) reaches the ring nodes, so with EN low the starving devices carry 6% of the input current at 27 °C tt and 35% at 85 °C ff (cco testbench, leak_pct), against 0.002% before. The rate also rises 19% from 1.2 V to 1.08 V at 27 °C tt against 15% before (ring alone at 0.5 nA, hand runs). That ring, with the longer string, was not taken into this revision, because it was not run through the whole sign-off in time and it worsens the ring's supply sensitivity, which the ratiometric window of the next part must match between two rings. coarse0_scaling stays in the pending list with it as the candidate fix.
+

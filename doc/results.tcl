@@ -74,7 +74,24 @@ foreach bench [toml_tables $configuration bench] {
     if {[dict exists $bench cell]} {
         dict set bench_cells [dict get $bench name] [dict get $bench cell]
     } elseif {[dict exists $bench deck]} {
-        dict set bench_cells [dict get $bench name] $library_cells
+        # a deck simulates the library cells that it instantiates and the
+        # leaf netlists that it includes itself
+        set deck [slurp [dict get $bench deck]]
+        foreach {-> level} [regexp -all -inline {\$ROOT/(spice/\w+\.spice)} $deck] {
+            append deck [slurp $level]
+        }
+        set cells {}
+        foreach cell $library_cells {
+            if {[regexp "\\m$cell\\M" $deck]} {
+                lappend cells $cell
+            }
+        }
+        foreach {-> leaf} [regexp -all -inline {build/netlist/(\w+)\.spice} $deck] {
+            if {$leaf ni $cells} {
+                lappend cells $leaf
+            }
+        }
+        dict set bench_cells [dict get $bench name] $cells
     } else {
         dict set bench_cells [dict get $bench name] {}
     }

@@ -2,7 +2,7 @@
 
 Liarra is a thermal-dose macro for IHP SG13G2. It accumulates the consumed life of temperature-sensitive goods at an apparent activation energy of up to 0.7 eV, from a 1.08 V to 1.32 V rail over -40 °C to 85 °C.
 
-Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents in the ratio exp(ΔV/ηU_T). ΔV is a reference current times an rhigh resistance, so the ratio follows an Arrhenius law near 0.175 eV, a 21-fold span over temperature. A translinear divider gives I_OUT = I_REF·I_D2/I_D1, and a current-starved ring oscillator (CCO) turns I_OUT into pulses. The logic counts the pulses of each interval, raises the count to n = 1, 2 or 4, and adds it to a 76-bit accumulator, so the dose carries n times the analog energy.
+Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents in the ratio exp(ΔV/ηU_T), and matched hv pMOS cascodes hold each of their drains about 0.15 V below VDD. ΔV is a reference current times an rhigh resistance, so the ratio follows an Arrhenius law near 0.175 eV, a 21-fold span over temperature. A translinear divider gives I_OUT = I_REF·I_D2/I_D1, and a current-starved ring oscillator (CCO) turns I_OUT into pulses. The logic counts the pulses of each interval, raises the count to n = 1, 2 or 4, and adds it to a 76-bit accumulator, so the dose carries n times the analog energy.
 
 ```
            IREF    COARSE[1:0] FINE[3:0]                      EN
@@ -18,37 +18,80 @@ Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents i
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff run of 2026-12-22 22:44 UTC on commit 85a9083 (signoff 1.6c, verdict PASS), written by doc/results.tcl.
+Figures of the signoff run of 2026-12-23 04:16 UTC on commit febb255 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| ea | at least 0.154, at most 0.196 | 0.17248 | eV | tt | schematic | met on the schematic |
-| ea_departure | at most 8 | 2.499 | % | ss | schematic | met on the schematic |
-| rate_sigma | at most 0.12 | 0.049443 |  | ss temp=27, sigma/mean of 30 samples | schematic | met on the schematic |
-| rate_sigma_stretch | at most 0.06 | 0.049443 |  | ss temp=27, sigma/mean of 30 samples | schematic | met on the schematic (stretch) |
-| rate_oscillating | at least 1 | 1 |  | ss temp=27 sample 1 | schematic | met on the schematic |
-| startup | at most 2 | 1.3581 | periods | ss | schematic | met on the schematic |
-| idd | at most 6 | 0.939 | uA | tt | schematic | met on the schematic |
-| idd_hot | at most 10 | 20.325 | uA | ff temp=85 | schematic | missed on the schematic (stretch) |
-| function | at most 0 | 0 | counts | tt | schematic | met on the schematic |
-| function_count | at most 1 | 0 | counts | tt | schematic | met on the schematic |
-| interval_counts | at least 100 | 178 | counts | ff temp=-40 | schematic | met on the schematic |
-| function_modes | at most 0 | 0 | counts | tt | schematic | met on the schematic |
-| function_modes_count | at most 1 | 0 | counts | tt | schematic | met on the schematic |
-| dose_ea | at least 0.595, at most 0.805 | 0.68874 | eV | ff temp=27 | model | met on the schematic |
-| model_agreement | at most 5 | 2.09 | % | tt temp=27 | model and schematic | met on the schematic |
-| logic_bench | at most 0 | 0 | failures | tt | RTL with the model | met |
-| logic_reset | at most 0 | 0 | outputs | tt | RTL | met |
-| flow_route | at most 0 | 0 | violations | tt | routed logic | met |
-| flow_setup | at least 0 | 17.958 | ns | tt | routed logic | met |
-| flow_hold | at least 0 | 0.118 | ns | tt | routed logic | met |
+| ea | at least 0.154, at most 0.196 | 0.17724 | eV | ss | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| ea_departure | at most 8 | 1.441 | % | ff | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| rate_sigma | at most 0.12 | 0.050103 |  | ss temp=27, sigma/mean of 30 samples | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| rate_sigma_stretch | at most 0.06 | 0.050103 |  | ss temp=27, sigma/mean of 30 samples | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic (stretch) |
+| rate_oscillating | at least 1 | 1 |  | ss temp=27 sample 1 | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| startup | at most 2 | 1.3575 | periods | ss | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| idd | at most 6 | 1.1724 | uA | tt | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| idd_hot | at most 10 | 19.484 | uA | ff temp=85 | schematic liarra_ladder, liarra_cco with extracted liarra_core | missed on the schematic (stretch) |
+| function | at most 0 | 0 | counts | tt | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| function_count | at most 1 | 0 | counts | tt | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| interval_counts | at least 100 | 130 | counts | ff temp=-40 | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| function_modes | at most 0 | 0 | counts | tt | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| function_modes_count | at most 1 | 0 | counts | tt | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| dose_ea | at least 0.595, at most 0.805 | 0.70593 | eV | ss temp=27 | model (schematic liarra_ladder, liarra_cco with extracted liarra_core) | met on the schematic |
+| model_agreement | at most 5 | 2.127 | % | ff temp=27 | model against the chain (schematic liarra_ladder, liarra_cco with extracted liarra_core) | met on the schematic |
+| logic_bench | at most 0 | 0 | failures | tt | RTL with the model in Icarus | met |
+| logic_reset | at most 0 | 0 | outputs | tt | RTL in Icarus | met |
+| flow_route | at most 0 | 0 | violations | tt | routed logic, stock OpenROAD flow | met |
+| flow_setup | at least 0 | 17.958 | ns | tt | routed logic, stock OpenROAD flow | met |
+| flow_hold | at least 0 | 0.118 | ns | tt | routed logic, stock OpenROAD flow | met |
+| rate_sigma_estimate | at most 12 | 4.867 | % | ss temp=27 | estimate from each device's sensitivity (schematic liarra_ladder, liarra_cco with extracted liarra_core) | met on the schematic |
+| divider_m1_c3 | at least 0 | 7.4048 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_m4_c3 | at least 0 | 4.9895 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_tail_c3 | at least 0 | 6.4712 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_vx_c3 | at least 0 | 1.9967 | U_T | tt | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_od_c3 | at least 0 | 3.9748 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_m1_c2 | at least 0 | 6.8921 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_m4_c2 | at least 0 | 4.987 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_tail_c2 | at least 0 | 6.4712 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_vx_c2 | at least 0 | 1.4905 | U_T | tt | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_od_c2 | at least 0 | 4.5541 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_m1_c1 | at least 0 | 6.3818 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_m4_c1 | at least 0 | 4.9844 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_tail_c1 | at least 0 | 6.4712 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_vx_c1 | at least 0 | 0.98836 | U_T | tt | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_od_c1 | at least 0 | 5.1235 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_m1_c0 | at least 0 | 5.8746 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_m4_c0 | at least 0 | 4.9819 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_tail_c0 | at least 0 | 6.4712 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_vx_c0 | at least 0 | 0.49234 | U_T | tt | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| divider_od_c0 | at least 0 | 5.6802 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| sensor_id1 | at least 0.01 | 12.904 | nA | tt | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| sensor_id2 | at least 0.01 | 0.37055 | nA | tt | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| sensor_vsd1 | at least 0 | 0.75163 | U_T | ss temp=85 | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| sensor_vsd2 | at least 0 | 3.3334 | U_T | ss temp=85 | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| sensor_cascode1 | at least 0 | 11.162 | U_T | ss temp=-40 | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| sensor_cascode2 | at least 0 | 11.839 | U_T | ss temp=-40 | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| sensor_vdg | at most 0.3 | 0.25731 | V | ff temp=85 | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| sensor_leakage | at least 100 | 29.496 |  | tt temp=85 | schematic liarra_ladder, liarra_sensor, liarra_divider | missed on the schematic |
+| sensor_ic | at most 0.05 | 0.025558 |  | ss | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
+| ladder_iref_diode | at least 0 | 13.646 | U_T | ff | schematic liarra_ladder with extracted liarra_core | met on the schematic |
+| ladder_tail_source | at least 0 | 2.0638 | U_T | ff | schematic liarra_ladder with extracted liarra_core | met on the schematic |
+| ladder_iref_headroom | at least 0.3 | 0.32868 | V | ss | schematic liarra_ladder with extracted liarra_core | met on the schematic |
+| cco_edge | at most 100 | 20 | ns | ff | schematic liarra_cco | met on the schematic |
+| cco_buffer | at least 0.01 | 14.47 | nA | ss | schematic liarra_cco | met on the schematic |
+| whole_settled | at most 1 | 0.003 | % | tt | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| whole_settled_cold | at most 1 | 0.004 | % | tt temp=-40 | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| modes_settled | at most 1 | 0.003 | % | tt | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| coarse2_scaling | at most 4 | 1.316 | % | ss | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| coarse1_scaling | at most 4 | 3.544 | % | ss | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| coarse0_scaling | at most 4 | 6.68 | % | ss | schematic liarra_ladder, liarra_cco with extracted liarra_core | missed on the schematic |
 <!-- results: end -->
 
-That run is CI's run in a clean clone of 85a9083, which took 26.7 minutes of wall time on 8 cores, with 19.6 minutes of rows and 3.3 minutes of faults after a build that holds the stock flow (149 s). Both configurations ended SIGNOFF PASS. The chain rows simulate the schematic ladder and ring with the extracted core, which signoff labels as the schematic because not every block is drawn. No chain transient in it was repeated (repeated_runs = 0 in all 13 command runs that print it). The core's own configuration, `signoff/liarra_core.toml`, passed DRC, LVS and core_ea on the extracted layout in the same run.
+That run is CI's run in a clean clone of febb255 with an empty HOME, which took 39.1 minutes of wall time and 176 minutes of CPU on 8 cores: about 3 minutes of build with the stock flow (170 s), 30.0 minutes of rows and 4.1 minutes of faults, then the core's configuration. That is over the 30-minute target (pending row ci-time). The coarse testbench, about 10 minutes a corner, started only after the locked rows' testbenches. The core's configuration, `signoff/liarra_core.toml`, ended SIGNOFF PASS with DRC, LVS and core_ea on the extracted layout. The models configuration ended SIGNOFF OPEN, with two rows open in `signoff/pending`: sensor_leakage (29.5 at 85 °C tt against at least 100, after three recorded attempts) and coarse0_scaling (6.68% at ss against at most 4%). Every locked row was met. No chain transient was repeated (repeated_runs = 0 in all 16 command runs that print it).
 
-The model rows come from the real-number model, whose parameters the model testbench fits from block runs of the ladder, the extracted core and the ring at each corner. Its trim picked codes 8, 1 and 14 at tt, ss and ff, where the chain picks 6, 0 and 13, so the model's energy runs about 3% low at a given code (see `doc/failures.rst`). The logic rows come from the RTL in Icarus with the model, and the flow rows from the stock OpenROAD flow's own slow and fast corners with a 5% derate. The supply current now simulates the routed logic, 2910 cells with its clock tree and 5080 fillers, and at ff, 85 °C its leakage of 19.4 µA misses the stretch row idd_hot, which stays in `signoff/pending`. Four planted faults were caught in the same run: an unreset Gray counter (logic testbench), coarse selects swapped in the ladder (dose_ea), a fine ladder segment ten times too long (model_agreement) and a dummy on a signal net of the core (LVS). In that run the ladder faults gave dose_ea down to 0.423 eV and model_agreement up to 32.1%, each at ff. A fifth, the ring's input diode drawn at 1/178 of its area, runs with `--release` only, because its 30 samples took 13 minutes in the earlier CI run of 4abeece, where it was caught. It gave rate_sigma = 21.3% against 12% (signoff sim of the rate testbench on a patched copy). The datasheet (`doc/datasheet.rst`) holds every row at every corner, the settling, supply, noise and mismatch figures, and the plots.
+A row's source names what its testbench measured and the netlists of the cells that it simulated, as `doc/results.tcl` reads them from the configuration and the testbench's output. The chain testbenches simulate the schematic ladder and ring with the extracted core. Each trims the part on its own from one DC temperature sweep of I_OUT a fine code, which picked codes 7, 1 and 14 at tt, ss and ff, and the chain's rate fit judges that code. The model rows come from the real-number model fitted to block runs at each corner. The supply current takes the routed logic's switching power from OpenSTA over one interval's dump with the routed SPEF, and each cell's leakage from a cell deck at the row's corner weighted by its time in each state. At ff, 85 °C the logic's leakage of 18.3 µA misses the stretch row idd_hot.
 
-The product's 40 ms interval (1311 clk_sys cycles) at 27 °C and 85 °C runs outside CI with `make interval`. In the runs of 2026-12-22 at tt, 1.2 V and fine code 6, the logic counted 1106 CCO edges at 27.64 kHz at 27 °C in 48 minutes, and 3273 edges at 81.81 kHz at 85 °C in 129 minutes, each with count_error and word_error of 0 and no repeated run (signoff sim, schematic ladder and ring with the extracted core).
+Four planted faults of the models configuration were caught in the same run: an unreset Gray counter (logic_reset, 93 unknown outputs), the ring's input diode drawn at 1/178 of its area (rate_sigma_estimate, 18.71% against 12%), a fine ladder segment ten times too long (model_agreement, up to 31.7% at ff) and coarse selects swapped in the ladder (dose_ea, down to 0.410 eV at ff). The core's layout fault, a dummy from a signal net to a rail, was caught by LVS. The datasheet (`doc/datasheet.rst`) holds every row at every corner, the modes, supply current, sensor, reference-current and mismatch figures, and the plots.
+
+The product's 40 ms interval (1311 clk_sys cycles) at 27 °C and 85 °C runs outside CI with `make interval`. In the runs of 2026-12-22 on the first release's circuit at tt, 1.2 V and fine code 6, the logic counted 1106 CCO edges at 27.64 kHz at 27 °C in 48 minutes, and 3273 edges at 81.81 kHz at 85 °C in 129 minutes, each with count_error and word_error of 0 and no repeated run (signoff sim, schematic ladder and ring with the extracted core).
 
 ## Set-up
 
