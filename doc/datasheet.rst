@@ -129,7 +129,7 @@ Each accepted tick takes nsel and COARSE for the interval that it opens. The int
 Settling after power-up and after a COARSE change
 -------------------------------------------------
 
-The settling testbenches (``make -j2 settling``) run the chain at ss, -40 °C, 1.08 V and fine code 0, the trimmed code of that corner, once from a 10 µs ramp of VDD, IREF and the pins, and once from the settled COARSE = 2 operating point with COARSE stepped to 3 at 1 ms. The time to a rate within 1% of the settled 4.589 kHz was 105.0 ms after power-up and 21.1 ms after the COARSE step (settling_power and settling_coarse of 2026-12-22, signoff sim, schematic ladder and ring with the extracted core). After power-up the ring stalls for about 83 ms while the divider's output node charges from picoamperes.
+The settling testbenches (``make -j2 settling``) ran the first release's chain at ss, -40 °C, 1.08 V and fine code 0, then the trimmed code of that corner, once from a 10 µs ramp of VDD, IREF and the pins, and once from the settled COARSE = 2 operating point with COARSE stepped to 3 at 1 ms. The time to a rate within 1% of the settled 4.589 kHz was 105.0 ms after power-up and 21.1 ms after the COARSE step (settling_power and settling_coarse of 2026-12-22, signoff sim, schematic ladder and ring with the extracted core). After power-up the ring stalls for about 83 ms while the divider's output node charges from picoamperes.
 
 A COARSE change is therefore covered by the discarded interval. After power-up at -40 °C the discarded interval is not enough by itself: rst_n must stay asserted for at least 70 ms after VDD reaches 1.08 V, so that the first accumulated interval opens after the rate has settled.
 
@@ -164,7 +164,7 @@ The ring swings from rail to rail, so its frequency is close to I/(C·VDD) and t
      - 1.147
      - 1.728
 
-The figures come from the supply runs of 2026-12-22 (signoff sim, schematic ladder and ring with the extracted core). A static rail is calibrated out with the part's rate. A rail that drifts by 10 mV moves the rate by about 1.1%, and the n = 4 dose by about 4.4%, as if the goods were about 0.6 K warmer.
+The figures come from the supply runs of 2026-12-22 on the first release's circuit (signoff sim, schematic ladder and ring with the extracted core), which were not repeated for the cascoded sensor. A static rail is calibrated out with the part's rate. A rail that drifts by 10 mV moves the rate by about 1.1%, and the n = 4 dose by about 4.4%, as if the goods were about 0.6 K warmer.
 
 .. image:: rate_supply.png
 
@@ -275,7 +275,7 @@ Rate and activation energy
 
 .. image:: rate_arrhenius.png
 
-The plot shows the trimmed rate at -40, 0, 27 and 85 °C at each process corner with its Arrhenius fit, from the Arrhenius testbench of the last whole sign-off run (schematic ladder and ring with the extracted core).
+The plot shows the trimmed rate at -40, 0, 27 and 85 °C at each process corner with its Arrhenius fit, from the Arrhenius testbench of the CI run of 85a9083 on the first release's circuit (schematic ladder and ring with the extracted core). It was not redrawn for the cascoded sensor, whose fitted energies are the rows ea and ea_departure in the table of figures.
 
 Mismatch
 --------
@@ -300,7 +300,7 @@ The total is the row rate_sigma_estimate, whose limit is that of rate_sigma. The
 Count noise
 -----------
 
-ngspice has no periodic noise analysis, so the count noise of one interval is an estimate. The noise testbench (``make noise``) holds the ring with EN low, runs ``.noise`` of the core's output current into the ring's input diode from 0.1 Hz to 1 MHz, and averages the density over one interval with the weight sinc²(πfT), T = 40 ms. At tt, 27 °C and fine code 6, I_OUT is 0.486 nA with 1.43e-13 A/√Hz at 1 Hz, and the relative spread of one interval's mean current is 723 ppm, about 0.78 counts of 1080 (noise run of 2026-12-22, signoff sim, schematic ladder and ring with the extracted core). The estimate leaves out the ring's own jitter, the ±1 count of quantisation and flicker noise below 0.1 Hz, and rhigh contributes its thermal noise, which a check deck showed in ``.noise``.
+ngspice has no periodic noise analysis, so the count noise of one interval is an estimate. The noise testbench (``make noise``) holds the ring with EN low, runs ``.noise`` of the core's output current into the ring's input diode from 0.1 Hz to 1 MHz, and averages the density over one interval with the weight sinc²(πfT), T = 40 ms. At tt, 27 °C and fine code 6, I_OUT is 0.486 nA with 1.43e-13 A/√Hz at 1 Hz, and the relative spread of one interval's mean current is 723 ppm, about 0.78 counts of 1080 (noise run of 2026-12-22 on the first release's circuit, signoff sim, schematic ladder and ring with the extracted core). The estimate leaves out the ring's own jitter, the ±1 count of quantisation and flicker noise below 0.1 Hz, and rhigh contributes its thermal noise, which a check deck showed in ``.noise``.
 
 Model
 -----
