@@ -325,7 +325,7 @@ Each row of the specification at each corner, from the last whole sign-off run. 
 
 .. results: begin
 
-Figures of the signoff run of 2026-12-23 04:16 UTC on commit febb255 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
+Figures of the signoff run of 2026-12-23 04:55 UTC on commit 96c8e73 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
 
 .. list-table::
    :header-rows: 1
@@ -546,6 +546,60 @@ Figures of the signoff run of 2026-12-23 04:16 UTC on commit febb255 (signoff 1.
      - ns
      - tt
      - routed logic, stock OpenROAD flow
+   * - coarse2_scaling
+     - at most 4
+     - 0.229
+     - %
+     - ff
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse2_scaling
+     - at most 4
+     - 1.316
+     - %
+     - ss
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse2_scaling
+     - at most 4
+     - 0.678
+     - %
+     - tt
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse1_scaling
+     - at most 4
+     - 0.177
+     - %
+     - ff
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse1_scaling
+     - at most 4
+     - 3.544
+     - %
+     - ss
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse1_scaling
+     - at most 4
+     - 0.986
+     - %
+     - tt
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse0_scaling
+     - at most 4
+     - 0.236
+     - %
+     - ff
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse0_scaling
+     - at most 4
+     - 6.68
+     - %
+     - ss
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
+   * - coarse0_scaling
+     - at most 4
+     - 1.171
+     - %
+     - tt
+     - schematic liarra_ladder, liarra_cco with extracted liarra_core
    * - rate_sigma_estimate
      - at most 12
      - 4.867
@@ -1317,60 +1371,6 @@ Figures of the signoff run of 2026-12-23 04:16 UTC on commit febb255 (signoff 1.
    * - modes_settled
      - at most 1
      - 0.003
-     - %
-     - tt
-     - schematic liarra_ladder, liarra_cco with extracted liarra_core
-   * - coarse2_scaling
-     - at most 4
-     - 0.229
-     - %
-     - ff
-     - schematic liarra_ladder, liarra_cco with extracted liarra_core
-   * - coarse2_scaling
-     - at most 4
-     - 1.316
-     - %
-     - ss
-     - schematic liarra_ladder, liarra_cco with extracted liarra_core
-   * - coarse2_scaling
-     - at most 4
-     - 0.678
-     - %
-     - tt
-     - schematic liarra_ladder, liarra_cco with extracted liarra_core
-   * - coarse1_scaling
-     - at most 4
-     - 0.177
-     - %
-     - ff
-     - schematic liarra_ladder, liarra_cco with extracted liarra_core
-   * - coarse1_scaling
-     - at most 4
-     - 3.544
-     - %
-     - ss
-     - schematic liarra_ladder, liarra_cco with extracted liarra_core
-   * - coarse1_scaling
-     - at most 4
-     - 0.986
-     - %
-     - tt
-     - schematic liarra_ladder, liarra_cco with extracted liarra_core
-   * - coarse0_scaling
-     - at most 4
-     - 0.236
-     - %
-     - ff
-     - schematic liarra_ladder, liarra_cco with extracted liarra_core
-   * - coarse0_scaling
-     - at most 4
-     - 6.68
-     - %
-     - ss
-     - schematic liarra_ladder, liarra_cco with extracted liarra_core
-   * - coarse0_scaling
-     - at most 4
-     - 1.171
      - %
      - tt
      - schematic liarra_ladder, liarra_cco with extracted liarra_core

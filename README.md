@@ -18,7 +18,7 @@ Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents i
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff run of 2026-12-23 04:16 UTC on commit febb255 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
+Figures of the signoff run of 2026-12-23 04:55 UTC on commit 96c8e73 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -42,6 +42,9 @@ Figures of the signoff run of 2026-12-23 04:16 UTC on commit febb255 (signoff 1.
 | flow_route | at most 0 | 0 | violations | tt | routed logic, stock OpenROAD flow | met |
 | flow_setup | at least 0 | 17.958 | ns | tt | routed logic, stock OpenROAD flow | met |
 | flow_hold | at least 0 | 0.118 | ns | tt | routed logic, stock OpenROAD flow | met |
+| coarse2_scaling | at most 4 | 1.316 | % | ss | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| coarse1_scaling | at most 4 | 3.544 | % | ss | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
+| coarse0_scaling | at most 4 | 6.68 | % | ss | schematic liarra_ladder, liarra_cco with extracted liarra_core | missed on the schematic |
 | rate_sigma_estimate | at most 12 | 4.867 | % | ss temp=27 | estimate from each device's sensitivity (schematic liarra_ladder, liarra_cco with extracted liarra_core) | met on the schematic |
 | divider_m1_c3 | at least 0 | 7.4048 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
 | divider_m4_c3 | at least 0 | 4.9895 | U_T | ff | schematic liarra_ladder, liarra_sensor, liarra_divider | met on the schematic |
@@ -80,12 +83,9 @@ Figures of the signoff run of 2026-12-23 04:16 UTC on commit febb255 (signoff 1.
 | whole_settled | at most 1 | 0.003 | % | tt | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
 | whole_settled_cold | at most 1 | 0.004 | % | tt temp=-40 | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
 | modes_settled | at most 1 | 0.003 | % | tt | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
-| coarse2_scaling | at most 4 | 1.316 | % | ss | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
-| coarse1_scaling | at most 4 | 3.544 | % | ss | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
-| coarse0_scaling | at most 4 | 6.68 | % | ss | schematic liarra_ladder, liarra_cco with extracted liarra_core | missed on the schematic |
 <!-- results: end -->
 
-That run is CI's run in a clean clone of febb255 with an empty HOME, which took 39.1 minutes of wall time and 176 minutes of CPU on 8 cores: about 3 minutes of build with the stock flow (170 s), 30.0 minutes of rows and 4.1 minutes of faults, then the core's configuration. That is over the 30-minute target (pending row ci-time). The coarse testbench, about 10 minutes a corner, started only after the locked rows' testbenches. The core's configuration, `signoff/liarra_core.toml`, ended SIGNOFF PASS with DRC, LVS and core_ea on the extracted layout. The models configuration ended SIGNOFF OPEN, with two rows open in `signoff/pending`: sensor_leakage (29.5 at 85 °C tt against at least 100, after three recorded attempts) and coarse0_scaling (6.68% at ss against at most 4%). Every locked row was met. No chain transient was repeated (repeated_runs = 0 in all 16 command runs that print it).
+That run is CI's run in a clean clone of 96c8e73 with an empty HOME, which took 30.3 minutes of wall time and 148 minutes of CPU on 8 cores: about 3 minutes of build with the stock flow, 21.7 minutes of rows and 4.0 minutes of faults, then the core's configuration. That is 20 s over the 30-minute target (pending row ci-time). An earlier clean-clone run of febb255, with the coarse testbench queued behind the locked rows' testbenches and another simulation on the machine, took 39.1 minutes. The core's configuration, `signoff/liarra_core.toml`, ended SIGNOFF PASS with DRC, LVS and core_ea on the extracted layout. The models configuration ended SIGNOFF OPEN, with two rows open in `signoff/pending`: sensor_leakage (29.5 at 85 °C tt against at least 100, after three recorded attempts) and coarse0_scaling (6.68% at ss against at most 4%). Every locked row was met. No chain transient was repeated (repeated_runs = 0 in all 16 command runs that print it).
 
 A row's source names what its testbench measured and the netlists of the cells that it simulated, as `doc/results.tcl` reads them from the configuration and the testbench's output. The chain testbenches simulate the schematic ladder and ring with the extracted core. Each trims the part on its own from one DC temperature sweep of I_OUT a fine code, which picked codes 7, 1 and 14 at tt, ss and ff, and the chain's rate fit judges that code. The model rows come from the real-number model fitted to block runs at each corner. The supply current takes the routed logic's switching power from OpenSTA over one interval's dump with the routed SPEF, and each cell's leakage from a cell deck at the row's corner weighted by its time in each state. At ff, 85 °C the logic's leakage of 18.3 µA misses the stretch row idd_hot.
 
