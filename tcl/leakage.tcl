@@ -67,6 +67,7 @@ proc ::liarra::state_leakage {vcd netlist table scope until} {
     set channel [open $vcd r]
     set text [read $channel]
     close $channel
+    set scale [::liarra::vcd_timescale $text]
     set lines [split $text "\n"]
     set stack {}
     set watched [dict create]
@@ -135,7 +136,7 @@ proc ::liarra::state_leakage {vcd netlist table scope until} {
             if {![string is wide -strict $stamp]} {
                 error "leakage: '$line' is not a time"
             }
-            set time [expr {$stamp * 1e-12}]
+            set time [expr {$stamp * $scale}]
             if {$start eq ""} {
                 set start $time
                 dict for {name type} $types {
@@ -166,7 +167,8 @@ proc ::liarra::state_leakage {vcd netlist table scope until} {
     if {$start eq ""} {
         error "leakage: no time in $vcd"
     }
-    if {$until < $time} {
+    # the end is given in seconds, so half a time unit covers its rounding
+    if {$until < $time - 0.5 * $scale} {
         error "leakage: the dump runs to $time s, past its end at $until s"
     }
     dict for {name type} $types {

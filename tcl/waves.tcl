@@ -129,10 +129,7 @@ proc ::liarra::read_vcd {path} {
         error "vcd $path: no end of definitions"
     }
 
-    set scale 1e-9
-    if {[regexp {\$timescale\s+(\d+)\s*([munpf]?s)\s+\$end} $text -> amount unit]} {
-        set scale [expr {$amount * [dict get {s 1 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12 fs 1e-15} $unit]}]
-    }
+    set scale [vcd_timescale $text]
     set names [dict create]
     foreach {-> width code name} [regexp -all -inline {\$var\s+\S+\s+(\d+)\s+(\S+)\s+(\S+)(?:\s+\[[^\]]*\])?\s+\$end} $text] {
         dict set names $code $name
@@ -188,6 +185,15 @@ proc ::liarra::read_vcd {path} {
         error "vcd $path: a vector value with no signal at the end"
     }
     return $changes
+}
+
+# seconds of one time unit of a VCD's text, 1 ns where it names none
+proc ::liarra::vcd_timescale {text} {
+    set scale 1e-9
+    if {[regexp {\$timescale\s+(\d+)\s*([munpf]?s)\s+\$end} $text -> amount unit]} {
+        set scale [expr {$amount * [dict get {s 1 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12 fs 1e-15} $unit]}]
+    }
+    return $scale
 }
 
 proc ::liarra::vcd_change {changes_name names path time code bits} {

@@ -40,3 +40,4 @@ check "power report's leakage" {dict get $power leakage_w} 4.430793e-07
 check_error "pins without activity" {::liarra::sta_power [::liarra::read_text [file join $cases sta_power_unannotated.txt] report]} "*12 pins have no activity*"
 check_error "power report without its total" {::liarra::sta_power [::liarra::read_text [file join $cases sta_power_no_total.txt] report]} "*no total row*"
 check_error "power report without annotation" {::liarra::sta_power [::liarra::read_text [file join $cases sta_power_no_annotation.txt] report]} "*no activity annotation*"
+check_near "dump in units of its own timescale" {dict get [pair_leakage leakage_pair_100ps.vcd] leak_a} 6.3e-10 1e-22
