@@ -29,26 +29,26 @@ proc device {line} {
             $line -> name drain gate source bulk model parameters]} {
         return {}
     }
+    dict merge [dict create name [string tolower $name] drain [string tolower $drain] \
+        gate [string tolower $gate] model [string tolower $model] line $line] [size_um $parameters $line]
+}
+
+# width and length of an instance line's parameters, in um
+proc size_um {parameters line} {
     if {![regexp -nocase {(?:^|\s)w\s*=\s*(\S+)} $parameters -> width] ||
         ![regexp -nocase {(?:^|\s)l\s*=\s*(\S+)} $parameters -> length]} {
         error "a device without w or l: $line"
     }
-    dict create name [string tolower $name] drain [string tolower $drain] gate [string tolower $gate] \
-        model [string tolower $model] width [expr {[::liarra::spice_number $width] * 1e6}] \
-        length [expr {[::liarra::spice_number $length] * 1e6}] line $line
+    dict create width [expr {[::liarra::spice_number $width] * 1e6}] \
+        length [expr {[::liarra::spice_number $length] * 1e6}]
 }
 
 proc resistor {line} {
     if {![regexp -nocase {^(\S+)\s+\S+\s+\S+\s+\S+\s+rhigh\s+(.*)$} $line -> name parameters]} {
         return {}
     }
-    if {![regexp -nocase {(?:^|\s)w\s*=\s*(\S+)} $parameters -> width] ||
-        ![regexp -nocase {(?:^|\s)l\s*=\s*(\S+)} $parameters -> length]} {
-        error "a resistor without w or l: $line"
-    }
-    dict create name [string tolower $name] model rhigh gate {} \
-        width [expr {[::liarra::spice_number $width] * 1e6}] \
-        length [expr {[::liarra::spice_number $length] * 1e6}] line $line
+    dict merge [dict create name [string tolower $name] model rhigh gate {} line $line] \
+        [size_um $parameters $line]
 }
 
 # every device below an instance, with its path for @ vectors
