@@ -117,7 +117,7 @@ COARSE sets the analog energy and nsel the power, so the dose energy is n times 
      - 0.200 eV
      - 0.400 eV
 
-The count is shifted right by 3 - COARSE bits before it is raised, so the accumulator lasts over 1000 days at 27 °C at every setting. A trimmed part at 27 °C counts about 1100 edges in 40 ms at COARSE = 3.
+The count is shifted right by 3 - COARSE bits before it is raised, so the accumulator lasts over 1000 days at 27 °C at every setting. A trimmed part at 27 °C counts about 970 edges in 40 ms at COARSE = 3: the Arrhenius testbench at tt and fine code 7 gave 24.21 kHz at 27 °C, 968 edges in 40 ms (``signoff sim signoff/liarra.toml arrhenius --corner tt`` of 2026-12-23 on 93963f2, schematic ladder and ring with the extracted core).
 
 Operation
 ---------

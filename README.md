@@ -140,7 +140,7 @@ The logic samples its Gray counter through a two-flop synchroniser on every clk_
 
 Each accepted tick takes nsel and COARSE for the interval that it opens, and the closed interval's count is shifted and raised with the values taken at its own opening tick. The logic drives the ladder's COARSE pins from the same register (coarse_out), so the ladder and the shift use one setting for a whole interval. During reset and until the first tick, coarse_out is the COARSE pin itself, so a reset never steps the ladder. The divider's output node takes tens of milliseconds to settle when cold, so the interval opened by the first tick after reset, and one opened at a new COARSE setting, is discarded: its closing tick updates count but adds nothing to the accumulator and sets no flag. After power-up at -40 °C, rst_n must stay asserted for at least 70 ms, as the datasheet (`doc/datasheet.rst`) explains.
 
-A typical trimmed part at 27 °C counts about 1200 edges in 40 ms at COARSE = 3 (the shift keeps lower settings below this), and a part whose trim leaves its rate 8% high counts about 1300. At n = 4 that fast part fills the accumulator after about 12,400 days, and a part running at twice the typical rate after 1050 days. A full accumulator holds its maximum. rst_n clears every register and is released through two flops in each clock domain, so the first two CCO edges after its release are not counted.
+A typical trimmed part at 27 °C counts about 970 edges in 40 ms at COARSE = 3, and the shift keeps lower settings below this. That is the 24.21 kHz at 27 °C of the Arrhenius testbench at tt and fine code 7 (`signoff sim` of 2026-12-23 on 93963f2, schematic ladder and ring with the extracted core). A part whose trim leaves its rate 8% high counts about 1050. At n = 4 that fast part fills the accumulator after about 29,000 days (2^76 / 1050^4 intervals of 40 ms), and a part running at twice the typical rate after about 2500 days. A full accumulator holds its maximum. rst_n clears every register and is released through two flops in each clock domain, so the first two CCO edges after its release are not counted.
 
 | Pin | Direction | Function |
 |---|---|---|
