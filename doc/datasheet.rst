@@ -325,7 +325,7 @@ Each row of the specification at each corner, from the last whole sign-off run. 
 
 .. results: begin
 
-Figures of the signoff run of 2026-12-23 14:20 UTC on commit a5104e0 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
+Figures of the signoff run of 2026-12-23 16:26 UTC on commit cf99d93 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
 
 .. list-table::
    :header-rows: 1

@@ -342,4 +342,4 @@ A ring with lv pMOS pull-up switches of 0.5/2 µm, long against their off curren
 Testbench time-outs at the edge of a slower CI
 ----------------------------------------------
 
-The project's CI of 31b4054 failed after 53 minutes: the core's configuration passed and the models configuration ended in failure. Only the last lines of that run's output were available, so the failed item was not seen. The clean-clone CI run of a5104e0, on the same circuit and benches, took 277 minutes of CPU against 148 for 96c8e73, and its longest testbenches ran close to their time-outs with eight at once: whole at ff 18.9 minutes, modes 17.8 and coarse at tt 16.5 against 20, arrhenius at ff 10.3 against 15. A run a few percent slower than that one times out and fails its rows. The time-outs of those four testbenches are now about 2.5 times those runs: 45 minutes for whole, modes and coarse and 30 for arrhenius. The cause of the doubled CPU time was not found; the ci-time row holds it.
+The project's CI of 31b4054 failed after 53 minutes: the core's configuration passed and the models configuration ended in failure. Only the last lines of that run's output were available, so the failed item was not seen. The clean-clone CI run of a5104e0, on the same circuit and benches, took 277 minutes of CPU against 148 for 96c8e73, and its longest testbenches ran close to their time-outs with eight at once: whole at ff 18.9 minutes, modes 17.8 and coarse at tt 16.5 against 20, arrhenius at ff 10.3 against 15. A run a few percent slower than that one times out and fails its rows. The time-outs of those four testbenches are now about 2.5 times those runs: 45 minutes for whole, modes and coarse and 30 for arrhenius. The next clean-clone CI run, of cf99d93, took whole at ff 21.2 minutes and at tt 20.1, past the old 20, and modes 19.7, and its models configuration ended OPEN with the same two pending rows. The cause of the doubled CPU time was not found; the ci-time row holds it.

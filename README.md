@@ -18,7 +18,7 @@ Two matched subthreshold pMOS devices whose gates differ by ΔV carry currents i
 ## Results
 
 <!-- results: begin -->
-Figures of the signoff run of 2026-12-23 14:20 UTC on commit a5104e0 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
+Figures of the signoff run of 2026-12-23 16:26 UTC on commit cf99d93 (signoff 1.6c, verdict OPEN), written by doc/results.tcl.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Figures of the signoff run of 2026-12-23 14:20 UTC on commit a5104e0 (signoff 1.
 | modes_settled | at most 1 | 0.003 | % | tt | schematic liarra_ladder, liarra_cco with extracted liarra_core | met on the schematic |
 <!-- results: end -->
 
-That run is CI's run in a clean clone of a5104e0 with an empty HOME, which took 52.3 minutes of wall time and 277 minutes of CPU on 8 cores: about 4 minutes of build and tests, 39.6 minutes of rows and 5.9 minutes of faults, then about 3 minutes for the core's configuration. That is 22.3 minutes over the 30-minute target (pending row ci-time). The run of 96c8e73, on the same circuit and with the same figures, took 30.3 minutes with 21.7 minutes of rows; the cause of the difference was not found. The core's configuration, `signoff/liarra_core.toml`, ended SIGNOFF PASS with DRC, LVS and core_ea on the extracted layout. The models configuration ended SIGNOFF OPEN, with two rows open in `signoff/pending`: sensor_leakage (29.5 at 85 °C tt against at least 100, after three recorded attempts) and coarse0_scaling (6.68% at ss against at most 4%). Every locked row was met. No chain transient was repeated (repeated_runs = 0 in all 22 command logs that print it).
+That run is CI's run in a clean clone of cf99d93 with an empty HOME, which took 54.7 minutes of wall time and about 292 minutes of CPU on 8 cores: about 4 minutes of build and tests, 41.8 minutes of rows and 5.8 minutes of faults, then about 3 minutes for the core's configuration. That is 24.7 minutes over the 30-minute target (pending row ci-time). The run of 96c8e73, on the same circuit and with the same figures, took 30.3 minutes with 21.7 minutes of rows; the cause of the difference was not found. The longest testbenches now run close to 20 minutes each (whole at ff 21.2 minutes), and their time-outs are 45 minutes (design failures, section on testbench time-outs). The core's configuration, `signoff/liarra_core.toml`, ended SIGNOFF PASS with DRC, LVS and core_ea on the extracted layout. The models configuration ended SIGNOFF OPEN, with two rows open in `signoff/pending`: sensor_leakage (29.5 at 85 °C tt against at least 100, after three recorded attempts) and coarse0_scaling (6.68% at ss against at most 4%). Every locked row was met. No chain transient was repeated (repeated_runs = 0 in all 22 command logs that print it).
 
 A row's source names what its testbench measured and the netlists of the cells that it simulated, as `doc/results.tcl` reads them from the configuration and the testbench's output. The chain testbenches simulate the schematic ladder and ring with the extracted core. Each trims the part on its own from one DC temperature sweep of I_OUT a fine code, which picked codes 7, 1 and 14 at tt, ss and ff, and the chain's rate fit judges that code. The model rows come from the real-number model fitted to block runs at each corner. The supply current takes the routed logic's switching power from OpenSTA over one interval's dump with the routed SPEF, and each cell's leakage from a cell deck at the row's corner weighted by its time in each state. At ff, 85 °C the logic's leakage of 18.3 µA misses the stretch row idd_hot.
 
