@@ -338,7 +338,6 @@ With the sensor's W/L doubled at the same I_D2, which halves its cold current de
 
 A ring with lv pMOS pull-up switches of 0.5/2 µm, long against their off current at 85 °C, and capacitors of 1.7/1.7 µm, which would keep the ring at 51 kHz per nA at 27 °C tt against 55 before (+0.4% at ss in the same estimate). The chain then read COARSE = 0 2.3% under its share at ss, code 0 (COARSE = 3 0.1648 eV, COARSE = 0 0.0920 eV), 1.4% under at tt, code 6 (0.1634 eV, 0.0920 eV) and 0.2% under at ff, code 13 (0.1619 eV, 0.0923 eV), each at the first release's trimmed code (same fit, schematic, 11.5, 9.4 and 8.7 minutes of CPU). COARSE = 1 and 2 were not run. The COARSE = 3 energies at those codes are 5% to 7% under the first release's, so the trim would move up by one to two codes, and ff, which trimmed to 13, would land at 15, the top of the fine range. A string 2% longer, half a fine step, would keep the codes at ss and ff about one step from either end. The lv switches cost two things. Their gate tunnelling (about 75 pA per µm² at 1.2 V) reaches the ring nodes, so with EN low the starving devices carry 6% of the input current at 27 °C tt and 35% at 85 °C ff (cco testbench, leak_pct), against 0.002% before. The rate also rises 19% from 1.2 V to 1.08 V at 27 °C tt against 15% before (ring alone at 0.5 nA, hand runs). That ring, with the longer string, was not taken into this revision, because it was not run through the whole sign-off in time and it worsens the ring's supply sensitivity, which the ratiometric window of the next part must match between two rings. coarse0_scaling stays in the pending list with it as the candidate fix.
 
-
 Testbench time-outs at the edge of a slower CI
 ----------------------------------------------
 
